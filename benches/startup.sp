@@ -15,14 +15,26 @@ VHOLD hold 0 pwl(0 1 1u 1 1.01u 0)
 SHOLD vdd xdut.pbias hold 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0.1 ron=1k roff=1e15
 
+* kick leakage replica
+* A second start-up whose PBIAS and CTAT follow the core's, so that the current of
+* EREPBIAS is the kick's drain current alone. Its KICK follows the core's KICK,
+* because SENSE depends on CTAT only.
+XREP vdd 0 rep_pbias rep_ctat rep_kick startup
+EREPBIAS rep_pbias 0 xdut.pbias 0 1
+EREPCTAT rep_ctat 0 xdut.ctat 0 1
+
 .control
 set num_threads=1
-save v(xdut.xpair.s) v(xdut.kick) v(xdut.hot) v(xdut.n1) v(xdut.ctat)
+save v(xdut.xpair.s) v(xdut.kick) v(xdut.hot) v(xdut.n1) v(xdut.ctat) i(erepbias)
 tran 0.1u 300u
 wrdata startup.dat v(xdut.xpair.s) v(xdut.kick) v(xdut.hot)
 
 * VGS of M1 and of the CTAT device at the end of the run
 meas tran vgs_m1_v find v(xdut.n1) at=299u
 meas tran vgs_ctat_v find v(xdut.ctat) at=299u
+
+* current that the off kick draws from PBIAS
+let kick_leak_trace = -1e9 * i(erepbias)
+meas tran kick_leak_na find kick_leak_trace at=299u
 .endc
 .end
