@@ -16,8 +16,9 @@ SHOLD vdd xdut.pbias hold 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0.1 ron=1k roff=1e15
 
 * kick leakage replica
-* A second start-up whose PBIAS and CTAT follow the core's, so that the current of
-* EREPBIAS is the kick's drain current alone. Its KICK follows the core's KICK,
+* Signoff renumbers the circuit's devices, so the kick is measured in a second
+* start-up whose PBIAS and CTAT follow the core's. The current of EREPBIAS is then
+* the kick's drain current alone, and the replica's KICK follows the core's,
 * because SENSE depends on CTAT only.
 XREP vdd 0 rep_pbias rep_ctat rep_kick startup
 EREPBIAS rep_pbias 0 xdut.pbias 0 1

@@ -36,8 +36,8 @@ XBP KICK SENSEB VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1
 XBN KICK SENSEB VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * kick device, pulls PBIAS down while the core is dead
-* Keep its source on SENSEB, never on VSS. SENSEB is low while KICK is high and at
-* VDD once the core runs, so the off gate sits about 0.85 V below PBIAS. With the
-* source on VSS it leaked 16 nA into PBIAS at ff, 125 C (runs/startup_kick).
-XK PBIAS KICK SENSEB VSS sg13_lv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ about 20 uA through XAN at ss, -40 C, 1.08 V
+* Keep its source on SENSEB, not on VSS. SENSEB is low while KICK is high and at
+* VDD once the core runs, so the off gate sits about 0.85 V below PBIAS. With its
+* source on VSS it drew 16 nA from PBIAS at ff, 125 C (runs/startup_kick).
+XK PBIAS KICK SENSEB VSS sg13_lv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ sinks about 20 uA through XAN at ss, -40 C, 1.08 V
 .ends startup

@@ -66,3 +66,37 @@ Trim checks off the corner's own supply start from another corner's state
 -------------------------------------------------------------------------
 
 The nodeset is one polynomial in VDD through the tt, ss and ff solutions, so it is exact only at each corner's own supply. At ss_cold the trim search's checks at 1.32 V start from what is in fact the ff state, the first point of the 60 C check fails and the transient fallback stops with a timestep too small at a pin node (``signoff sim signoff/ortherm.toml trim --corner ss_cold``, listed in ``runs/bench_times.txt``). The tt checks at 1.08 and 1.32 V ran. Not fixed yet: the next step is a nodeset solved at all three supplies of each corner, picked by the corner's VDDIO. The trimmed_trip row is open at ss_cold for the CTAT spread in any case.
+
+Kick leaked into PBIAS at the fast corner
+-----------------------------------------
+
+The untrimmed trips at ff_hot sat 37 to 46 C below their settings, and the error grew with the setting. The start-up's kick, an sg13_lv_nmos of 0.3/1 um from PBIAS to VSS, leaked 15.9 nA with its gate at 0 V at ff, 125 C and 1.32 V, which is 13 % of the current in the PBIAS diode (``runs/startup_kick``). The mirrors copy that current, leakage included, into the tap string and the CTAT branch, so the tap rises and the trip comes early, and more so at the higher settings, whose trips are hotter. The same kick leaked 14.4 nA at ff, 125 C and 1.08 V (``runs/crossings/startup``) and 0.65 nA at ss_cold and 125 C.
+
+The kick's source now goes to SENSEB in place of VSS. SENSEB is low while KICK is high, so the kick still pulls PBIAS down, through the first inverter's NMOS, and it is at VDD once the core runs, which puts the off gate about 0.85 V below PBIAS. Of the other candidates in ``runs/startup_kick``, a 0.15/10 um device and a stack of two 0.3/1 um devices still leak 4.0 and 6.3 nA at ff and 125 C, and sg13_hv_nmos kicks of 0.3/0.45 and 0.3/1 um leak 0.048 and 0.0046 nA with less on-current. The chosen kick leaks 0.0012 nA there and sinks 20.7 uA at ss, -40 C and 1.08 V. It adds no device or node, so the nodeset still applies. The other start-up device on a core node, the sense device, draws under 0.0001 nA from CTAT through its gate at every crossing.
+
+The start-up bench prints the leakage as ``kick_leak_na``. It is read from a replica start-up in the bench whose PBIAS and CTAT follow the core's through voltage-controlled sources, because signoff renumbers the devices of the circuit. The block runs in ``runs/crossings/startup`` read it both from such a replica and from a 0 V source in the kick's drain, and the two agree.
+
+The after figures below come from ``signoff sim signoff/ortherm.toml BENCH --corner C -j 1`` on this commit. The before figures are those of ``runs/bench_times.txt``, with the ff_hot trips reproduced on the previous commit, and the before leakage is the new bench's figure on the previous circuit.
+
+========================================= ============================== ==============================
+Figure                                    Before                         After
+========================================= ============================== ==============================
+``kick_leak_na``, ff_hot, 125 C           15.9                           0.0012
+trips, tt (60, 80, 100, 120 C)            58.9, 77.9, 95.9, 112.9 C      59.6, 80.6, 100.6, 119.4 C
+releases, tt                              50.9, 69.1, 87.1, 103.9 C      51.9, 71.4, 90.9, 109.6 C
+trips, ff_hot                             22.6, 39.4, 58.1, 74.4 C       25.1, 44.1, 64.1, 83.6 C
+releases, ff_hot                          15.4, 32.6, 49.6, 65.6 C       16.9, 35.1, 54.1, 72.9 C
+trips, ss_cold                            98.4, 117.6, 134.1, 147.1 C    101.1, 120.1, 136.1, 149.6 C
+releases, ss_cold                         91.4, 110.1, 126.6, 140.4 C    92.4, 111.6, 129.1, 143.6 C
+hysteresis, every corner                  6.75 to 9 C                    6 to 10.75 C
+start-up settling, -40 and 125 C, tt      39.5, 32.4 us                  39.2, 33.9 us
+start-up settling, ss_cold                45.3, 38.1 us                  44.7, 38.0 us
+start-up settling, ff_hot                 33.3, 24.8 us                  33.1, 28.8 us
+ramp at ss_cold, 8 cases                  0 false releases, 91.3 us      0 false releases, 90.2 us
+========================================= ============================== ==============================
+
+The ff_hot trip error is now -34.9 to -36.4 C at every setting, in place of -37.4 to -45.6 C. The ss_cold trips rose by 2 to 3 C as well, because the old kick also leaked at ss above 100 C, so the spread between the two corners narrowed at the 80, 100 and 120 C settings only, from 78.3, 76.0 and 72.8 C to 76.0, 72.0 and 66.0 C, and stayed at 76 C at the 60 C setting. The CTAT corner spread remains, and trimmed_trip stays open at both corners.
+
+The old kick leaked at tt as well (3.5 nA at 125 C), so the tt trips rose by 0.75 to 6.5 C and now lie within 0.7 C of every setting. This moves the tt figures on which the trim search's code +2, the tap placement note above and ``signoff/pending`` rest, and the trim and ramp120 benches need a new run.
+
+A trip run at ff_hot with the nodeset regenerated for the new circuit (``python3 scripts/make_nodeset.py``, not committed) gave the same figures within 0.5 C, with the 60 C trip at 24.6 C, the 120 C trip at 83.4 C and the 60 C release at 16.6 C. Note that at -40 C the start-up bench's held operating point converges only through ngspice's transient fallback, before this change as after it. With PBIAS held at VDD the fallback can only return the zero-current state, and the traces start there (VS at 0.3 mV at most, KICK high).
