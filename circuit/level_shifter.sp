@@ -9,14 +9,14 @@ XNB B RELB VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * fail-safe leg
 * Keep the leg gates on VSS so that A rises with VDDIO whenever REL is low, even with VDD absent.
-* Six long devices rather than sixty short ones, because the long stack's inner nodes stall
-* ngspice's Newton steps in every DC sweep through the trip point.
-XLA A VSS l1 VDDIO sg13_hv_pmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 600u in all gives 20 to 100 nA over corners
-XLB l1 VSS l2 VDDIO sg13_hv_pmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XLC l2 VSS l3 VDDIO sg13_hv_pmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XLD l3 VSS l4 VDDIO sg13_hv_pmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XLE l4 VSS l5 VDDIO sg13_hv_pmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XLF l5 VSS VDDIO VDDIO sg13_hv_pmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* The kit's hv PMOS model covers L up to 10 um, so the 600 um of gate that sets 20 to 100 nA is
+* sixty 0.3/10 um devices in six sections, all in the n-well at VDDIO.
+XLA A VSS l1 VDDIO level_shifter_leg
+XLB l1 VSS l2 VDDIO level_shifter_leg
+XLC l2 VSS l3 VDDIO level_shifter_leg
+XLD l3 VSS l4 VDDIO level_shifter_leg
+XLE l4 VSS l5 VDDIO level_shifter_leg
+XLF l5 VSS VDDIO VDDIO level_shifter_leg
 
 * skew for fast VDDIO edges
 * With both pull-downs off, A must track a 10 ns VDDIO edge and B must stay low, so the latch
@@ -36,3 +36,17 @@ XN2 DISABLE AB VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4
 XCD VDDIO DISABLE cap_cmim w=36.5u l=36.5u $ 2 pF, twice the 1 pF load
 
 .ends level_shifter
+
+* leg section, ten devices in series
+.subckt level_shifter_leg D G S W
+X1 D G c1 W sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ longest and narrowest in the model's range
+X2 c1 G c2 W sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as X1
+X3 c2 G c3 W sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as X1
+X4 c3 G c4 W sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as X1
+X5 c4 G c5 W sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as X1
+X6 c5 G c6 W sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as X1
+X7 c6 G c7 W sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as X1
+X8 c7 G c8 W sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as X1
+X9 c8 G c9 W sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as X1
+X10 c9 G S W sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as X1
+.ends level_shifter_leg

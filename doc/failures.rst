@@ -100,3 +100,11 @@ The ff_hot trip error is now -34.9 to -36.4 C at every setting, in place of -37.
 The old kick leaked at tt as well (3.5 nA at 125 C), so the tt trips rose by 0.75 to 6.5 C and now lie within 0.7 C of every setting. This moves the tt figures on which the trim search's code +2, the tap placement note above and ``signoff/pending`` rest, and the trim and ramp120 benches need a new run.
 
 A trip run at ff_hot with the nodeset regenerated for the new circuit (``python3 scripts/make_nodeset.py``, not committed) gave the same figures within 0.5 C, with the 60 C trip at 24.6 C, the 120 C trip at 83.4 C and the 60 C release at 16.6 C. Note that at -40 C the start-up bench's held operating point converges only through ngspice's transient fallback, before this change as after it. With PBIAS held at VDD the fallback can only return the zero-current state, and the traces start there (VS at 0.3 mV at most, KICK high).
+Fail-safe leg outside the model's range
+---------------------------------------
+
+The six 0.3/100 um devices of the level shifter's fail-safe leg were ten times longer than the kit's hv PMOS model covers. The model card (``sg13g2_moshv_parm.lib``, valid range L = 0.40 to 10 um and W = 0.30 to 10 um for the PMOS) and the PCell limits (``pmosHV_maxL`` of 10 um) agree. The leg is now sixty 0.3/10 um devices in six sections of ten, in the n-well at VDDIO, with the section ends on the nodes l1 to l5 that the nodeset already names. It carries 28 to 83 nA over the corners, -40 to 125 C and VDDIO 3.0 to 3.6 V (``runs/level_shifter``).
+
+A leg of fewer devices needs less gate overdrive for the same current, and its current then follows VDDIO and the threshold by far more than the factor of five between 20 and 100 nA allows (estimated by hand, not simulated). Arrangements that put fewer bulk connections on VDDIO were tried in the whole circuit (function bench, outside CI) and gained little. Six sections of thirteen devices, each section in an n-well of its own tied to its top node, took 85, 70 and 102 s at tt, ss_cold and ff_hot against 98, 78 and 106 s for the one well, at the price of eighteen more devices and six n-wells. The first section in the VDDIO well and the others in their own wells took 226 s at tt with four transient fallbacks instead of two. With every n-well on its device's own source about eighty devices are needed, the function bench took 126 s at tt, and a stack of them alone reached no operating point at -40 C without the transient fallback.
+
+With the present nodeset, which has no entries for the sections' inner nodes, the function bench takes 89, 80 and 105 s at tt, ss_cold and ff_hot against 57 to 61, 73 and 78 to 84 s for the earlier leg, with the same two fallbacks each. The ramp bench at ff_hot stops in one of its eight cases (VDD first, 100 us ramps, -40 C) with a timestep too small at p_trip1 at 178.7 us, while VDDIO_OK rises. The earlier leg runs that case. With the nodeset rerun by ``scripts/make_nodeset.py`` for the new leg, the same circuit runs it, and the time steps of the two runs already differ in the ninth digit at 19 us, so the stop comes from a fragile edge of the VDDIO monitor that a small change can expose. With that nodeset all eight ramp cases run at every corner (0 false releases, valid within 91.3 us), and the function bench gives 0 errors in 76, 63 and 156 s, the last with three fallbacks.
