@@ -100,6 +100,7 @@ The ff_hot trip error is now -34.9 to -36.4 C at every setting, in place of -37.
 The old kick leaked at tt as well (3.5 nA at 125 C), so the tt trips rose by 0.75 to 6.5 C and now lie within 0.7 C of every setting. This moves the tt figures on which the trim search's code +2, the tap placement note above and ``signoff/pending`` rest, and the trim and ramp120 benches need a new run.
 
 A trip run at ff_hot with the nodeset regenerated for the new circuit (``python3 scripts/make_nodeset.py``, not committed) gave the same figures within 0.5 C, with the 60 C trip at 24.6 C, the 120 C trip at 83.4 C and the 60 C release at 16.6 C. Note that at -40 C the start-up bench's held operating point converges only through ngspice's transient fallback, before this change as after it. With PBIAS held at VDD the fallback can only return the zero-current state, and the traces start there (VS at 0.3 mV at most, KICK high).
+
 Fail-safe leg outside the model's range
 ---------------------------------------
 
