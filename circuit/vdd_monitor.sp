@@ -34,7 +34,7 @@ XP20 P20 SENSE P19 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u p
 XP21 P21 SENSE P20 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XP22 P22 SENSE P21 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XP23 P23 SENSE P22 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XP24 SENSE SENSE P23 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XP24 SENSE SENSE P23 VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ shortened to centre the rising threshold
 XN1 SENSE SENSE N1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XN2 N1 SENSE VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
@@ -56,6 +56,9 @@ XM6 CMP PBIAS M5 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=
 * flag the core current: I0/23 against the leakage of a chain like XS1-XS4. Without core
 * current that chain leaks CMP low, so VDD_OK also waits for this flag. The capacitor keeps
 * BIASED low through a 10 ns supply edge.
+* BIASED is discharged whenever CMP reads a weak supply, so the flag must be set again by the
+* core current after every brown-out. Held by leakage alone, it kept its charge through a
+* falling supply and let VDD_OK rise again once the stack and I0/23 had both collapsed.
 XF1 F1 PBIAS VDD VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XF2 F2 PBIAS F1 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XF3 F3 PBIAS F2 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -68,17 +71,25 @@ XZ3 Z2 VSS Z3 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.9
 XZ4 Z3 VSS VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XCB BIASED VSS cap_cmim w=4u l=4u
 
-* hold CMP high until the flag is set, so that CMP can only fall on a real stack current
-XK CMP BIASED VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* reset the flag while CMP is high
+* Four minimum-length devices in series leak far below I0/23 with CMP at its 0.1 V low level
+* (ff, 125 C), yet sink microamperes once CMP rises. The reset replaces the former pull-up from
+* BIASED onto CMP, which would hold CMP high and the flag reset for good.
+XR1 BIASED CMP R1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum length, least hot leakage
+XR2 R1 CMP R2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XR1
+XR3 R2 CMP R3 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XR1
+XR4 R3 CMP VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XR1
 
-* buffer CMP. The pull-down is limited by a copy of the stack current, so a CMP low level
-* near 0.1 V (ff, 125 C) costs little; the long PMOS puts the trip near mid-supply.
-XY1 CMPB CMP VDD VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XY2 CMPB CMP Y2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XY3 Y2 SENSE Y3 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XY4 Y3 SENSE Y4 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XY5 Y4 SENSE Y5 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XY6 Y5 SENSE VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* buffer CMP
+* The pull-down is gated by CMP alone. A pull-down limited by a copy of the stack current
+* vanished when the supply fell well below the threshold, so CMPB kept its high level.
+* Small gates keep the load and the coupling from VDD on CMP low.
+XY1 CMPB CMP VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 1 um, small gate on CMP
+XY2 CMPB CMP Y2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ five minimum devices in series leak little at a 0.1 V low level
+XY3 Y2 CMP Y3 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XY2
+XY4 Y3 CMP Y4 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XY2
+XY5 Y4 CMP Y5 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XY2
+XY6 Y5 CMP VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XY2
 
 * gate with the flag
 XA1 OKB CMPB VDD VDD sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u

@@ -13,9 +13,10 @@ XNR1 nref nref VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd
 XNR2 nref nref VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ sink unit
 XNR3 nref nref VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ sink unit
 XNR4 nref nref VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ sink unit
-XNS1 sense nref VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ sink unit, three keep VDDIO under 20 nA at ff, 125 C
+XNS1 sense nref VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ sink unit, four keep VDDIO under 20 nA at ff, 125 C
 XNS2 sense nref VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ sink unit
 XNS3 sense nref VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ sink unit
+XNS5 sense nref VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ sink unit
 XNS4 hyst nref VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ sink unit, added while VDDIO is low
 XNH sense low hyst VSS sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ switch, size uncritical
 
@@ -38,14 +39,17 @@ XD2F sense sense w5 mid sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u p
 
 * comparator into the core domain
 * The sense node reaches only sg13_hv gates and drains. The drain of XNQA stays below VDD.
-XNQA low sense q1 VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ eight long in series trip near 0.8 V with a flat drift
-XNQB q1 sense q2 VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XNQA
-XNQC q2 sense q3 VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XNQA
-XNQD q3 sense q4 VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XNQA
-XNQE q4 sense q5 VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XNQA
-XNQF q5 sense q6 VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XNQA
-XNQG q6 sense q7 VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XNQA
-XNQH q7 sense VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as XNQA
+* When VDDIO falls, the diodes cut off and only the sink discharges the sense node, so its
+* capacitance sets how fast VDDIO_OK falls. The chain therefore uses the narrowest device at the
+* same W/L, a quarter of the gate area of 0.3/10 um devices.
+XNQA low sense q1 VSS sg13_hv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ eight long in series trip near 0.8 V with a flat drift
+XNQB q1 sense q2 VSS sg13_hv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XNQA
+XNQC q2 sense q3 VSS sg13_hv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XNQA
+XNQD q3 sense q4 VSS sg13_hv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XNQA
+XNQE q4 sense q5 VSS sg13_hv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XNQA
+XNQF q5 sense q6 VSS sg13_hv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XNQA
+XNQG q6 sense q7 VSS sg13_hv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XNQA
+XNQH q7 sense VSS VSS sg13_hv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XNQA
 XPQ1 pq1 PBIAS VDD VDD sg13_lv_pmos w=0.25u l=10u as=0.085p ad=0.085p ps=1.18u pd=1.18u $ eighth-width unit, near 0.16 I0 load
 XPQ2 pq2 PBIAS pq1 VDD sg13_lv_pmos w=0.25u l=10u as=0.085p ad=0.085p ps=1.18u pd=1.18u $ eighth-width unit, near 0.16 I0 load
 XPQ3 low PBIAS pq2 VDD sg13_lv_pmos w=0.25u l=10u as=0.085p ad=0.085p ps=1.18u pd=1.18u $ eighth-width unit, near 0.16 I0 load
