@@ -51,9 +51,17 @@ XD4 D3 NB VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.9
 * pull the ramp to VDD once released; long enough to lose against the reset switch
 XL RAMP RELB VDD VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
+* limit the current that lifts REL to about I0/3.5
+* REL then rises with the core current, not with VDD. A supply coming back from a dip too deep
+* for the logic to act finds REL still driven high; with the limit it cannot lift REL before
+* the core runs and the monitor has read the supply again.
+XU1 U1 PBIAS VDD VDD sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half the timer chain, twice its current
+XU2 U2 PBIAS U1 VDD sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XU1
+XU3 LIM PBIAS U2 VDD sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XU1
+
 * drive the outputs. HOLD forces REL low directly, because a fast reset of the ramp couples
 * through the detector gate and would otherwise glitch REL high.
-XO1 O1 HOLD VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XO1 O1 HOLD LIM VDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XO2 REL DET O1 VDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XO3 REL DET VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XO4 REL HOLD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
