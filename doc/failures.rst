@@ -115,12 +115,12 @@ Supply monitors kept a good reading through a brown-out
 
 A dip of VDD or VDDIO below its monitor's threshold on a running detector left DISABLE released for 16 to 26 us, and the first VDD monitor bench showed VDD_OK high again from 0.59 V down to 0.33 V on a falling ramp. In every case a node kept its charge once the current that should have moved it had gone.
 
-In the VDD monitor, the buffer after the comparator was pulled down through a copy of the stack current, which vanishes when VDD falls well below the threshold. After a 10 ns dip of VDD to 0.6 or 0.4 V (tt, -40 C, first runs of ``benches/brownout.sp``) the buffer kept its high level, VDD_OK stayed high for the whole dip and the release filter drove REL at the dipped supply; DISABLE was asserted only because the level shifter's fail-safe leg beat REL at that level. The flag for the core current (BIASED) had no pull-down but the leakage of an off chain, so once set it stayed set through any brown-out. In the VDDIO monitor, the sense node at the foot of the diode stack is discharged by the sink alone once VDDIO falls (about 5 nA at tt and 2.3 nA at ss_cold), and it carried 24 um2 of comparator gate, so VDDIO_OK fell 24 us (tt) to 28 us (ss_cold) after a 10 ns step of VDDIO to 2.3 V.
+In the VDD monitor, the buffer after the comparator was pulled down through a copy of the stack current, which vanishes when VDD falls well below the threshold. After a 10 ns dip of VDD to 0.6 or 0.4 V (tt, -40 C, first runs of ``benches/brownout.sp``) the buffer kept its high level, VDD_OK stayed high for the whole dip and the release filter drove REL at the dipped supply; DISABLE was asserted only because the level shifter's fail-safe leg beat REL at that level. The flag for the core current (BIASED) had no pull-down but the leakage of an off chain, so once set it stayed set through any brown-out. In the VDDIO monitor, the sense node at the foot of the diode stack is discharged by the sink alone once VDDIO falls (about 5 nA at tt and 2.3 nA at ss_cold), and it carried 24 um2 of comparator gate, so VDDIO_OK fell 21 us (tt) to 25 us (ss_cold) after the start of a 10 ns fall of VDDIO to 2.0 V.
 
-The buffer is now pulled down by five minimum-length NMOS gated by CMP alone, below a 1 um PMOS, so little gate hangs on CMP. BIASED is discharged by four minimum-length NMOS in series whenever CMP reads a weak supply, and must be set again by the core current after every brown-out. The PMOS that held CMP high while BIASED was low was removed, because with the reset it would have held both for good. The last stack device is 1 um long instead of 10 um, which puts the rising threshold back within 8 mV of the first cut. The VDDIO monitor's comparator is eight 0.15/5 um devices, the same W/L with a quarter of the gate. A fourth sink unit, tried as well, sped the fall up by another third but raised the rising threshold in the whole circuit at ff_hot from 3.01 to 3.04 V, above the lowest VDDIO, and was dropped.
+The buffer is now pulled down by five minimum-length NMOS gated by CMP alone, below a 1 um PMOS, so little gate hangs on CMP. BIASED is discharged by four minimum-length NMOS in series whenever CMP reads a weak supply, and must be set again by the core current after every brown-out. The PMOS that held CMP high while BIASED was low was removed, because with the reset it would have held both for good. The last stack device is 1 um long instead of 10 um, which puts the rising threshold back within 8 mV of the first cut. The VDDIO monitor's comparator is eight 0.15/5 um devices, the same W/L with a quarter of the gate, and VDDIO_OK now falls within 3.4 to 5.8 us of the start of the same fall. A fourth sink unit, tried as well, sped the fall up by another third but raised the rising threshold in the whole circuit at ff_hot from 3.01 to 3.04 V, above the lowest VDDIO, and was dropped; without it the threshold there is 2.90 V.
 
 The first whole-circuit runs of the fix then released DISABLE for 1.5 us at ss_cold and -40 C, on the way back from a 10 ns dip of VDD to 0.35 V. At 0.35 V and -40 C no gate of the core domain switches within the dip, so VDD_OK and REL kept their released state, and on the way back REL followed VDD and flipped the level shifter at 0.74 V, while the core was still restarting and the monitor read the supply again only at 0.85 V. The pull-up of REL now draws its current from a PBIAS copy (about I0/3.5), so REL rises with the core current rather than with VDD; in the same run REL reached 0.41 V by the time VDD_OK fell. It adds about 1.6 us to the release at ss_cold and -40 C.
 
 The VDD monitor's block bench now sinks the core current from PBIAS through an NMOS mirror. The first bench switched the current off below 0.6 V and left PBIAS floating near VDD, a state in which every current of the monitor keeps its ratio to I0 and so reads a healthy supply. In the whole circuit PBIAS follows VDD down and is within 50 mV of VSS at VDD 0.45 V (``runs/brownout``), where the supply, not I0, cuts the stack current. The runs are in ``runs/vdd_monitor``, ``runs/crossings/monitors`` and ``runs/brownout``.
 
-The brown-out bench itself needed a charge tolerance of 1e-16 C: with the default, 10 ns VDDIO falls and slow VDD ramps at -40 C stopped with a timestep too small as DISABLE switched. A 10 ns VDDIO rise from 0 V on the 125 C die stopped whatever the option, so the bench brings every supply back at its slow slope and leaves fast rises to the ramp bench. On such a rise after a 10 ns fall to 0 V (tt, -40 C, outside the bench) DISABLE, coupled to -0.17 V by the fall, followed VDDIO at just under half of it and read released for about a nanosecond as VDDIO passed 1.0 V.
+The brown-out bench itself needed a charge tolerance of 1e-16 C: with the default, 10 ns VDDIO falls and slow VDD ramps at -40 C stopped with a timestep too small as DISABLE switched. A 10 ns VDDIO rise from 0 V on the 125 C die stopped whatever the option, so the bench brings every supply back at its slow slope and leaves fast rises to the ramp bench. In an earlier version of the bench with fast rises, such a rise after a 10 ns fall to 0 V (tt, -40 C) found DISABLE coupled to -0.17 V by the fall; it followed VDDIO at just under half of it and read released for about a nanosecond as VDDIO passed 1.0 V.

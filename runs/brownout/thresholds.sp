@@ -32,6 +32,12 @@ echo ".end" >> runs/brownout/corner.cir
 source runs/brownout/corner.cir
 echo "thresholds: $corner, res $res, VDD $vsup V, VDDIO $vio V, $tc C"
 
+* start a hot die from the hot state of the nodeset
+if $tc > 50
+  alterparam start_hot=1
+  reset
+end
+
 * ramp each supply down and up once
 save v(vdd) v(vddio) v(xdut.vdd_ok) v(xdut.vddio_ok) v(xdut.pbias)
 tran 10n 6.1m 0 0.5u
