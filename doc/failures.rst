@@ -121,6 +121,6 @@ The buffer is now pulled down by five minimum-length NMOS gated by CMP alone, be
 
 The first whole-circuit runs of the fix then released DISABLE for 1.5 us at ss_cold and -40 C, on the way back from a 10 ns dip of VDD to 0.35 V. At 0.35 V and -40 C no gate of the core domain switches within the dip, so VDD_OK and REL kept their released state, and on the way back REL followed VDD and flipped the level shifter at 0.74 V, while the core was still restarting and the monitor read the supply again only at 0.85 V. The pull-up of REL now draws its current from a PBIAS copy (about I0/3.5), so REL rises with the core current rather than with VDD; in the same run REL reached 0.41 V by the time VDD_OK fell. It adds about 1.6 us to the release at ss_cold and -40 C.
 
-The VDD monitor's block bench now sinks the core current from PBIAS through an NMOS mirror. The first bench switched the current off below 0.6 V and left PBIAS floating near VDD, a state in which every current of the monitor keeps its ratio to I0 and so reads a healthy supply. In the whole circuit PBIAS follows VDD down and is within 50 mV of VSS at VDD 0.45 V (``runs/brownout``), where the supply, not I0, cuts the stack current. The runs are in ``runs/vdd_monitor``, ``runs/crossings/monitors`` and ``runs/brownout``.
+The VDD monitor's block bench now sinks the core current from PBIAS through an NMOS mirror. The first bench switched the current off below 0.6 V and left PBIAS floating near VDD, a state in which every current of the monitor keeps its ratio to I0 and so reads a healthy supply. In the whole circuit PBIAS follows VDD down and is within 70 mV of VSS at VDD 0.45 V at every corner (``runs/brownout``), where the supply, not I0, cuts the stack current. With the first bench's model the new monitor still lets VDD_OK rise again, to 0.56 V at tt, because no flag inside the block can tell a faded I0 from a healthy one. The runs are in ``runs/vdd_monitor``, ``runs/crossings/monitors`` and ``runs/brownout``.
 
 The brown-out bench itself needed a charge tolerance of 1e-16 C: with the default, 10 ns VDDIO falls and slow VDD ramps at -40 C stopped with a timestep too small as DISABLE switched. A 10 ns VDDIO rise from 0 V on the 125 C die stopped whatever the option, so the bench brings every supply back at its slow slope and leaves fast rises to the ramp bench. In an earlier version of the bench with fast rises, such a rise after a 10 ns fall to 0 V (tt, -40 C) found DISABLE coupled to -0.17 V by the fall; it followed VDDIO at just under half of it and read released for about a nanosecond as VDDIO passed 1.0 V.
