@@ -56,9 +56,8 @@ XM6 CMP PBIAS M5 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=
 * flag the core current: I0/23 against the leakage of a chain like XS1-XS4. Without core
 * current that chain leaks CMP low, so VDD_OK also waits for this flag. The capacitor keeps
 * BIASED low through a 10 ns supply edge.
-* BIASED is discharged whenever CMP reads a weak supply, so the flag must be set again by the
-* core current after every brown-out. Held by leakage alone, it kept its charge through a
-* falling supply and let VDD_OK rise again once the stack and I0/23 had both collapsed.
+* BIASED is also discharged whenever CMP reads a weak supply, so the core current must set the
+* flag again after every brown-out; held by leakage alone it would keep its charge through one.
 XF1 F1 PBIAS VDD VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XF2 F2 PBIAS F1 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XF3 F3 PBIAS F2 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -73,8 +72,8 @@ XCB BIASED VSS cap_cmim w=4u l=4u
 
 * reset the flag while CMP is high
 * Four minimum-length devices in series leak far below I0/23 with CMP at its 0.1 V low level
-* (ff, 125 C), yet sink microamperes once CMP rises. The reset replaces the former pull-up from
-* BIASED onto CMP, which would hold CMP high and the flag reset for good.
+* (ff, 125 C), yet sink microamperes once CMP rises. Nothing pulls CMP up while BIASED is low,
+* since with this reset it would hold both for good.
 XR1 BIASED CMP R1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum length, least hot leakage
 XR2 R1 CMP R2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XR1
 XR3 R2 CMP R3 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XR1
