@@ -1,4 +1,4 @@
-ortherm untrimmed 100 C trip point, one rising window
+ortherm untrimmed 100 C trip and release points
 .param trip1=1 trip0=0 trim3=0 trim2=0 trim1=0 trim0=0
 VDD vdd 0 {vdd}
 VDDIO vddio 0 {vddio}
@@ -7,9 +7,16 @@ XDUT vdd vddio 0 p_trip1 p_trip0 p_trim3 p_trim2 p_trim1 p_trim0 disable ortherm
 
 .control
 set num_threads=1
-save v(disable)
-* from -40 C, where the cold-state nodeset is the solution (benches/trip.sp)
+save v(disable) v(xdut.tap) v(xdut.ctat)
+
+* rise from -40 C, where the cold-state nodeset is the solution (benches/trip.sp)
 dc temp -40 125 0.25
-wrdata trip100_up.dat v(disable)
+wrdata trip100_up.dat v(disable) v(xdut.tap) v(xdut.ctat)
+
+* fall from the hot state at 125 C for this sample's own switching point
+alterparam start_hot=1
+reset
+dc temp 125 60 -0.25
+wrdata trip100_down.dat v(disable) v(xdut.tap) v(xdut.ctat)
 .endc
 .end

@@ -8,13 +8,13 @@ XDUT vdd vddio 0 p_trip1 p_trip0 p_trim3 p_trim2 p_trim1 p_trim0 disable ortherm
 * the top level of ortherm with the probe between N2 of the pair and PBIAS
 * Node names follow circuit/ortherm.sp, so the harness's nodeset applies here too.
 .subckt ortherm_probe VDD VDDIO VSS TRIP1 TRIP0 TRIM3 TRIM2 TRIM1 TRIM0 DISABLE
-XPAIR N1 N2 VSS ptat_pair
+XPAIR N1 N2 VCAS RB VSS ptat_pair
 VPROBE PBIAS N2 dc 0 ac 1
 IPROBE VSS N2 dc 0 ac 0
-XMIR VDD PBIAS N1 CTAT TOP mirror_bank
+XMIR VDD VSS PBIAS N1 CTAT TOP VCAS mirror_bank
 XSTART VDD VSS PBIAS CTAT KICK startup
 XCTAT CTAT VSS ctat_device
-XSTR VDD VSS TOP TAP TRIP1 TRIP0 TRIM3 TRIM2 TRIM1 TRIM0 HOT HOTB tap_string
+XSTR VDD VSS TOP TAP RB TRIP1 TRIP0 TRIM3 TRIM2 TRIM1 TRIM0 HOT HOTB tap_string
 XCMP VDD VSS PBIAS TAP CTAT HOT HOTB comparator
 XVM VDD VSS PBIAS VDD_OK vdd_monitor
 XIOM VDDIO VDD VSS PBIAS VDDIO_OK vddio_monitor

@@ -2,13 +2,13 @@
 .subckt ortherm VDD VDDIO VSS TRIP1 TRIP0 TRIM3 TRIM2 TRIM1 TRIM0 DISABLE
 
 * PTAT core
-XPAIR N1 PBIAS VSS ptat_pair
-XMIR VDD PBIAS N1 CTAT TOP mirror_bank
+XPAIR N1 PBIAS VCAS RB VSS ptat_pair
+XMIR VDD VSS PBIAS N1 CTAT TOP VCAS mirror_bank
 XSTART VDD VSS PBIAS CTAT KICK startup
 
 * CTAT branch and tap string
 XCTAT CTAT VSS ctat_device
-XSTR VDD VSS TOP TAP TRIP1 TRIP0 TRIM3 TRIM2 TRIM1 TRIM0 HOT HOTB tap_string
+XSTR VDD VSS TOP TAP RB TRIP1 TRIP0 TRIM3 TRIM2 TRIM1 TRIM0 HOT HOTB tap_string
 
 * comparator
 XCMP VDD VSS PBIAS TAP CTAT HOT HOTB comparator

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ortherm was reviewed before any circuit was designed, and a second set of cases was raised later against the same plan. Each finding below was worked through by hand at review time. The table gives the failing case, its severity, what the design does about it and the bench, row or run that covers it. Where a first-cut simulation has since shown more, the fix column says so.
+The plan of ortherm was reviewed before any circuit was designed, and a second set of cases was raised later against the same plan. The first whole circuit was then reviewed in turn (RV-1 to RV-9). Each finding below was worked through by hand at review time. The table gives the failing case, its severity, what the design does about it and the bench, row or run that covers it. Where a first-cut simulation has since shown more, the fix column says so.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The plan of ortherm was reviewed before any circuit was designed, and a second s
    * - DR-2
      - With both pair devices on the substrate the degeneration voltage was taken as phi_t ln K, but the plan's ratios had used n phi_t ln K.
      - risks trimmed_trip, hysteresis
-     - The operating-point check in ``runs/ptat_degeneration`` shows that neither holds exactly: the kit's models give 1.11 to 1.26 times phi_t ln K over corners and temperature. Every tap, trim and hysteresis length is therefore placed from a simulated sweep, not from the formula.
+     - The operating-point check in ``runs/ptat_degeneration`` shows that neither holds exactly: 1.11 to 1.26 times phi_t ln K over corners and temperature. That check ran with the first start-up, whose kick leaked into PBIAS (RV-1), so the top of that range at ff and 125 C is mostly the leak, not the kit's models. Every tap, trim and hysteresis length is placed from a simulated sweep, not from the formula.
      - untrimmed_trip_100 at tt; ``runs/ptat_degeneration``
    * - DR-3
      - Nothing sensed the supplies, so DISABLE could release while a supply was below its minimum.
@@ -46,7 +46,7 @@ The plan of ortherm was reviewed before any circuit was designed, and a second s
      - The release filter was timed from PBIAS and not reset while the core started, so t_rel collapsed during start-up.
      - risks ramp_false_release
      - The filter is held discharged while HOT or KICK is high or either monitor is low.
-     - startup bench ``cold_read_us``; ramp bench hot case
+     - startup bench ``cold_read_us`` (printed by every start-up run, see ``runs/bench_times.txt``); ramp bench hot case
    * - DR-8
      - Diode-connected devices can sit at VDS near phi_t when hot and fast, and a start-up that senses N1 cannot tell a running core from a dead one.
      - risks startup, trimmed_trip
@@ -67,3 +67,48 @@ The plan of ortherm was reviewed before any circuit was designed, and a second s
      - blocks ramp_false_release
      - The comparator's delay at 2.3 mV of overdrive is at most 8.6 us at tt and 11.6 us at ss, -40 C (``runs/comparator``), and the release filter's time is 20 to 85 us. The case is now a bench of its own: it searches the trim code whose 120 C trip lies highest below 125 C and runs both ramps in both orders on a 125 C die. At tt (code +4, trip 122.9 C, about 3 mV of overdrive) DISABLE stayed asserted in all four ramps, so the circuit was not changed. At ss_cold no code brings the trip below 125 C, so the case cannot be set up there until the CTAT corner spread is trimmable; that run stays open in ``signoff/pending``.
      - bench ramp120, the project's own row ramp_hot_120
+   * - RV-1
+     - The start-up's kick NMOS, with its gate at 0 V, leaked about 16 nA into PBIAS at ff, 125 C and 1.32 V, about 18 % of I0, which the mirrors copied into every branch, so the ff trips came 6 to 17 C early.
+     - blocks trimmed_trip
+     - The kick's source moved from VSS to SENSEB, which is at VDD once the core runs, so the off gate sits about 0.85 V below PBIAS. It leaks 0.0012 nA there and still sinks 20.7 uA at ss, -40 C and 1.08 V (``runs/startup_kick``). The core starts at every corner and crossing, -40 and 125 C.
+     - startup bench ``kick_leak_na`` and row startup; ``runs/crossings/startup``
+   * - RV-2
+     - The trip moved by 1.7 to 3 C from 1.08 to 1.32 V at tt.
+     - risks trimmed_trip
+     - Two causes were found and fixed (``doc/failures.rst``): gate leakage of the thin-oxide tap and trim switches into the string, and the drain voltage of M2. The trim switches are thick-oxide NMOS, the tap-select gates are small, and M2 has a cascode biased from a thick-oxide diode.
+     - trim bench, every setting at 1.08, 1.2 and 1.32 V (row trimmed_trip); ``runs/tap_placement``
+   * - RV-3
+     - Every trim step sat below every tap, so one code moved the four settings by different amounts, and the step at 100 C was 2.6 C.
+     - blocks trimmed_trip
+     - The trim adds 11.63 um of string a step below every tap and 1.41 um a step below Rs, which scales every tap. The taps were placed again with the trim in place. The range is centred on the untrimmed trip at tt, which lies near the middle of the measured ss and ff spread.
+     - trim bench ``trim_step_c`` and checks; ``runs/tap_placement``
+   * - RV-4
+     - VDD_OK reasserted on a falling supply, and a dip of either supply left DISABLE released for 16 to 26 us.
+     - risks the fail-safe
+     - The monitors' nodes that kept their charge are now discharged by the supply's own comparator, and REL's pull-up is limited to a copy of the core current (``doc/failures.rst``).
+     - brownout bench, the project's own rows brownout_assert and brownout_release; ``runs/brownout``
+   * - RV-5
+     - A rising sweep jumped to the hot state 7 C early with TAP - CTAT at -12.8 mV, and the figure was taken.
+     - risks every trip row
+     - Every trip and release is accepted only where TAP - CTAT at the last point before the jump lies within 1 mV of the comparator's switching point (0 V, or the sample's own release fold in the mismatch bench); the bench fails otherwise.
+     - ``fold_crossing`` in ``scripts/ortherm_measure.py`` and its tests; trip, trim, mismatch and ramp120 benches
+   * - RV-6
+     - One nodeset polynomial through the three corners held another corner's state away from each corner's own supply, so the ss_cold trim checks at 1.32 V stopped, and the stability bench could take a loop gain around a transient end point.
+     - risks trimmed_trip, stability
+     - The nodeset holds a cold and a hot state for each corner at 1.08, 1.2 and 1.32 V, picked by the corner's VDDIO. The stability bench fails unless its operating point converged without the transient fallback.
+     - ``scripts/make_nodeset.py``; trim bench at ss_cold; stability bench ``newton_op``
+   * - RV-7
+     - The fail-safe leg was six hv PMOS of 0.3/100 um, beyond the model's 10 um.
+     - risks the ramp rows
+     - Sixty 0.3/10 um devices in six sections, 28 to 83 nA over corners, -40 to 125 C and VDDIO 3.0 to 3.6 V (``runs/level_shifter``).
+     - ramp bench; ``runs/level_shifter``
+   * - RV-8
+     - The hot ramp case could not be set up at ss_cold, and at ff_hot it tested a trip 32 C below the die.
+     - risks ramp_hot_120
+     - The bench takes the highest setting that any code brings below 125 C, at its highest such code, at every corner. A lower setting at a higher code can land up to one trim step closer to the die and is not searched.
+     - bench ramp120, row ramp_hot_120
+   * - RV-9
+     - Records quoted figures that no run backed.
+     - minor
+     - ``runs/tap_placement`` now exists; the ss CTAT shift reads +67 mV; DR-2 names the kick leak; the Rs comment gives 906 squares; the unmet and open items stand in ``signoff/pending``.
+     - this table, ``doc/failures.rst``

@@ -8,7 +8,7 @@ CTAT voltage extrapolates to 0.6 V, not 0.9 V
 
 The plan asked for a CTAT device whose Vgs extrapolates to about 0.9 V at 0 K, for a trip slope near 2.4 mV/C. No thin-oxide NMOS geometry reaches it. The sweep in ``runs/ctat_vgs`` (PTAT bias of 40 nA at 27 C, tt, ss and ff) tops out at 0.65 V for tiny stacks of minimum-length fingers and 0.60 V for 40 um2 devices, because the threshold of the thin-oxide NMOS is low and only the halo implant of short fingers raises it.
 
-The CTAT device is therefore 32 series fingers of 10/0.13 um (41.6 um2), whose Vgs extrapolates to 0.58 V at tt. The trip slope is about 1.55 mV/C at the 100 C setting, and the trim step (0.030 Rs) and the hysteresis segment (0.100 Rs) are scaled to it. The same sweep shows the CTAT voltage at 100 C moving by +57 and -59 mV from tt to ss and ff, which is about +-38 C of untrimmed trip error against the trim range of -24 to +21 C. This is expected to miss trimmed_trip at the slow and fast corners, and is recorded here before corners are worked on.
+The CTAT device is therefore 32 series fingers of 10/0.13 um (41.6 um2), whose Vgs extrapolates to 0.58 V at tt. The trip slope is about 1.55 mV/C at the 100 C setting, and the trim step (0.030 Rs) and the hysteresis segment (0.100 Rs) are scaled to it. The same sweep shows the CTAT voltage at 100 C moving by +67 and -59 mV from tt to ss and ff, which is about +-38 C of untrimmed trip error against the trim range of -24 to +21 C. This is expected to miss trimmed_trip at the slow and fast corners, and is recorded here before corners are worked on.
 
 Degeneration voltage is not phi_t ln K
 --------------------------------------
@@ -33,7 +33,7 @@ With gear integration and reltol 1e-4, six of the eight ramp runs at tt and the 
 Untrimmed trips sit 2 to 7 C below their settings
 -------------------------------------------------
 
-The tap lengths were placed from a sweep of the core with a plain resistor load and no comparator, so the whole circuit trips at 57.4, 77.9, 95.9 and 112.9 C at tt (trip bench, CI run). The 100 C trip still meets its row, barely, and the trim search picks code +2. The next pass places the taps from the whole-circuit trip bench.
+The tap lengths were placed from a sweep of the core with a plain resistor load and no comparator, so the whole circuit trips at 57.4, 77.9, 95.9 and 112.9 C at tt (trip bench, CI run). The 100 C trip still met its row, barely, and the trim search picked code +2. The taps are now placed from core sweeps with the tap string and its trim in place (``runs/tap_placement``), aimed 0.5 C below each setting because the whole circuit trips about 0.5 C above the core's crossing, and checked with the whole-circuit trip bench.
 
 DC sweeps left the cold branch early and stopped at the trip point
 -------------------------------------------------------------------
@@ -52,10 +52,10 @@ Start-up bench began with a running core at -40 C
 
 The start-up bench held PBIAS at VDD and N1 at 0 V with an ``.ic``. At tt and -40 C that operating point did not converge from the cold-state nodeset, and ngspice's transient fallback dropped the ``.ic`` and returned a running core with KICK low, so the bench reported that KICK never falls. The bench now holds PBIAS at VDD for the first microsecond with a switch of its own, outside the circuit, so that the operating point is the zero-current state whatever the nodeset. At tt and -40 C the core then leaves it and settles in 39.5 us, counted from t = 0 and so including the hold (``signoff sim signoff/ortherm.toml startup --corner tt --at temp=-40``).
 
-Rising sweeps started on a state whose cold branch ends early
--------------------------------------------------------------
+Rising sweeps left their branch inside the hysteresis band
+----------------------------------------------------------
 
-With the pin and load nodes added to the nodeset, the trip bench at tt (``signoff sim signoff/ortherm.toml trip --corner tt``, before this fix) put the 60 C trip at 52.0 C and its hysteresis at 1 C. The rising sweep had no transient fallback at all: its first point, at 5 C, is not reachable by Newton from the -40 C nodeset, and the homotopy that found it landed on a cold solution whose branch ends 7 C early. Runs of that one rising window alone, outside CI, from the bench's own deck at tt: from 5 C it gave 52.0 C with every fallback setting and iteration limit tried, 58.5 C with the earlier nodeset and 59.0 C without the pin nodes, so the result hung on the first point. Started at -40 C, where the nodeset is the solution itself, it gave 59.0 C with both nodesets (0.25 C steps; 58.0 C with 0.5 C steps). Every rising sweep of the trip, mismatch and trim benches now starts at -40 C in 0.25 C steps, at the price of about 60 % more points.
+With the pin and load nodes added to the nodeset, the trip bench at tt (``signoff sim signoff/ortherm.toml trip --corner tt``, before this fix) put the 60 C trip at 52.0 C and its hysteresis at 1 C. The rising sweep had no transient fallback at all: its first point, at 5 C, is not reachable by Newton from the -40 C nodeset, and the homotopy that found it landed on a cold state from which a later point jumped to the hot state 7 C early, with TAP - CTAT still at -12.8 mV. The cold branch does not end there: the solver left it inside the hysteresis band. Runs of that one rising window alone, outside CI, from the bench's own deck at tt: from 5 C it gave 52.0 C with every fallback setting and iteration limit tried, 58.5 C with the earlier nodeset and 59.0 C without the pin nodes, so the result hung on the first point. Started at -40 C, where the nodeset is the solution itself, it gave 59.0 C with both nodesets (0.25 C steps; 58.0 C with 0.5 C steps). Every rising sweep of the trip, mismatch and trim benches now starts at -40 C in 0.25 C steps, at the price of about 60 % more points.
 
 Fast VDDIO edges on a hot die stopped the ramp runs
 ---------------------------------------------------
@@ -124,3 +124,20 @@ The first whole-circuit runs of the fix then released DISABLE for 1.5 us at ss_c
 The VDD monitor's block bench now sinks the core current from PBIAS through an NMOS mirror. The first bench switched the current off below 0.6 V and left PBIAS floating near VDD, a state in which every current of the monitor keeps its ratio to I0 and so reads a healthy supply. In the whole circuit PBIAS follows VDD down and is within 70 mV of VSS at VDD 0.45 V at every corner (``runs/brownout``), where the supply, not I0, cuts the stack current. With the first bench's model the new monitor still lets VDD_OK rise again, to 0.56 V at tt, because no flag inside the block can tell a faded I0 from a healthy one. The runs are in ``runs/vdd_monitor``, ``runs/crossings/monitors`` and ``runs/brownout``.
 
 The brown-out bench itself needed a charge tolerance of 1e-16 C: with the default, 10 ns VDDIO falls and slow VDD ramps at -40 C stopped with a timestep too small as DISABLE switched. A 10 ns VDDIO rise from 0 V on the 125 C die stopped whatever the option, so the bench brings every supply back at its slow slope and leaves fast rises to the ramp bench. In an earlier version of the bench with fast rises, such a rise after a 10 ns fall to 0 V (tt, -40 C) found DISABLE coupled to -0.17 V by the fall; it followed VDDIO at just under half of it and read released for about a nanosecond as VDDIO passed 1.0 V.
+
+Trip moved with VDD through gate leakage into the tap string
+------------------------------------------------------------
+
+The 60 C setting's trip moved by 3 C between 1.08 and 1.32 V at tt, and a core sweep of the first string put 1.9 C of it in the core and the string alone. Fed from an ideal current source at 27 C, the string's top rose by 0.42 % from 1.2 to 1.32 V, and VDD supplied 0.5 to 1.7 nA that had nowhere to go but the string: the thin-oxide NMOS of the tap-select and trim transmission gates, with their gates at VDD, tunnel into the tap nodes, and the current flows down the string. The trim and hysteresis switches, whose nodes all sit within 0.1 V of VSS, are now thick-oxide NMOS alone, and the tap-select gates, which carry no DC current, are 0.3/0.5 um in place of 2/0.5 um. The string's top then moves by 0.014 % over the same supplies.
+
+The rest came from I0 itself, which rose by 0.4 % from 1.08 to 1.32 V. With an ideal bias on a cascode in the M2 drains that fell to 0.14 %, while a self-cascode in every mirror unit gained only 0.05 % and was not kept. M2 now has a cascode whose gate comes from a quarter-unit copy into a thick-oxide diode, which holds the M2 drains at 0.43 to 0.45 V at every corner, supply and temperature. In the core sweeps of ``runs/tap_placement`` each setting's crossing now moves by 0.7 C from 1.08 to 1.32 V at tt.
+
+Every DC sweep point fell back to the transient operating point
+----------------------------------------------------------------
+
+With the M2 cascode, the new trim and the new level-shifter leg in place, every point of a whole-circuit DC temperature sweep at ss and 1.08 V failed Newton, with a singular matrix at the level shifter's node B, and went to ngspice's transient fallback, so a 166-point sweep took over ten minutes. Core-only sweeps of the same circuit also stopped at -34 C at ff without a larger DC iteration limit. 100 GOhm from every node to ground (rshunt, as the ramp benches had used) cleared it: a 5-point sweep needed the fallback only for its first point, whose nodeset did not yet hold the new nodes, and a full 166-point sweep ran with that one fallback. Every bench now runs with ``rshunt=1e11 itl2=300`` from the ``[spice]`` section of ``signoff/ortherm.toml``. The shunt adds about 10 pA a node to the supply currents.
+
+Additive-only trim missed its step and its proportions
+------------------------------------------------------
+
+All sixteen trim steps sat below every tap, so one code added the same resistance to every setting. A trip of a PTAT tap against a CTAT voltage moves by T times the relative change of the trip slope, so the same resistance moves each setting's trip roughly with the square of its absolute temperature, while a shift of the CTAT threshold, which the trim must cancel, moves it with the absolute temperature. The step at the 100 C setting was 2.6 C, not 3 C. The trim now has two parts: 11.63 um of string a step below every tap, and 1.41 um a step added below Rs, which lowers I0 and so scales every tap by the same factor. The two lengths were fitted to core sweeps at codes -8 and +7 for steps of 3 C times T over 373 K at each setting. In the core sweeps of ``runs/tap_placement`` the span from code -8 to +7 at tt and 1.2 V is 40.3, 43.0, 45.2 and 46.1 C at the 60, 80, 100 and 120 C settings.

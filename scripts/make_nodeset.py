@@ -4,9 +4,12 @@
 Every operating point of a bench starts from benches/ortherm_nodeset.inc. The
 parameter start_hot picks the state: 0 (the harness's default) is the cold
 state at -40 C, 1 the hot state at 125 C with DISABLE asserted, which a
-falling temperature sweep needs for its first point. Each node is a polynomial
-in vdd through the tt, ss and ff solutions. Run this after any change to the
-netlist; it reads the nodeset now in benches/ to start its own solutions.
+falling temperature sweep needs for its first point. Each process corner has
+its own states, picked by the corner's VDDIO (3.0 V ss, 3.3 V tt, 3.6 V ff),
+and within a corner each node is a quadratic in vdd through the solutions at
+1.08, 1.2 and 1.32 V, so it is exact at those three supplies. Run this after
+any change to the netlist; it reads the nodeset now in benches/ to start its
+own solutions.
 """
 
 import os
@@ -15,28 +18,33 @@ import shutil
 import subprocess
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TARGET = os.path.join(ROOT, "benches", "ortherm_nodeset.inc")
 CORNERS = {
-    "tt": ("mos_tt", "res_typ", "cap_typ", 1.2, 3.3),
-    "ss": ("mos_ss", "res_wcs", "cap_wcs", 1.08, 3.0),
-    "ff": ("mos_ff", "res_bcs", "cap_bcs", 1.32, 3.6),
+    "ss": ("mos_ss", "res_wcs", "cap_wcs", 3.0),
+    "tt": ("mos_tt", "res_typ", "cap_typ", 3.3),
+    "ff": ("mos_ff", "res_bcs", "cap_bcs", 3.6),
 }
+SUPPLIES = (1.08, 1.2, 1.32)
+# corner picked by VDDIO, half way between the corners' values
+SPLITS = (3.15, 3.45)
+WORKERS = 4
 BLOCKS = ("ptat_pair", "mirror_bank", "startup", "ctat_device", "tap_string", "comparator_pair",
           "vdd_monitor", "vddio_monitor", "release_filter", "level_shifter")
 # The hot state is the end of a rising sweep at the 80 C setting: an
 # operating point cannot reach it from the cold nodeset.
 ANALYSES = {
-    "cold": "set temp=-40\nop",
+    "cold": "option temp=-40\nop",
     "hot": "dc temp -40 125 1",
 }
 # pins and their inverters follow the deck's code bits, so every setting starts right
 PIN = re.compile(r"(?:p_|s_|xdut\.xstr\.)(trip|trim)(\d)(b?)$")
 
 
-def deck(corner, state, raw):
-    mos, res, cap, vdd, vddio = CORNERS[corner]
+def deck(corner, vdd, state, raw, fallback):
+    mos, res, cap, vddio = CORNERS[corner]
     includes = "\n".join(f".include {ROOT}/circuit/{block}.sp" for block in BLOCKS)
     return f"""ortherm {state} operating point at {corner}
 .lib cornerMOSlv.lib {mos}
@@ -45,7 +53,7 @@ def deck(corner, state, raw):
 .lib cornerCAP.lib {cap}
 .param vdd={vdd} vddio={vddio}
 .param trip1=0 trip0=1 trim3=0 trim2=0 trim1=0 trim0=0
-.options method=gear reltol=1e-4 cshunt=1e-15
+.options method=gear reltol=1e-4 trtol=1 cshunt=1e-15 rshunt=1e11 itl2=300
 {includes}
 VDD vdd 0 {{vdd}}
 VDDIO vddio 0 {{vddio}}
@@ -54,6 +62,7 @@ XDUT vdd vddio 0 p_trip1 p_trip0 p_trim3 p_trim2 p_trim1 p_trim0 disable ortherm
 .control
 set num_threads=1
 set filetype=ascii
+{"optran 1 1 1 100n 300u 0" if fallback else "optran 1 1 1 100n 0 0"}
 {ANALYSES[state]}
 write {raw} all
 .endc
@@ -91,52 +100,70 @@ def fit(supplies, values):
 
 
 def polynomial(values):
-    terms = fit([CORNERS[corner][3] for corner in CORNERS], [values[corner] for corner in CORNERS])
+    """Quadratic in vdd through the three supplies' values."""
+    terms = fit(SUPPLIES, [values[supply] for supply in SUPPLIES])
     return "+".join(f"({term:.6g})" + "*vdd" * power for power, term in enumerate(terms))
 
 
-def solve(folder, environment, corner, state):
-    raw = os.path.join(folder, f"{corner}_{state}.raw")
-    path = os.path.join(folder, f"{corner}_{state}.sp")
+def by_corner(expressions):
+    """Pick a corner's expression by the deck's vddio."""
+    ss, tt, ff = (expressions[corner] for corner in CORNERS)
+    return f"vddio < {SPLITS[0]} ? {ss} : (vddio < {SPLITS[1]} ? {tt} : {ff})"
+
+
+def solve(folder, environment, corner, vdd, state, fallback):
+    name = f"{corner}_{round(vdd * 1000)}_{state}"
+    raw = os.path.join(folder, f"{name}.raw")
+    path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
-        handle.write(deck(corner, state, raw))
+        handle.write(deck(corner, vdd, state, raw, fallback))
     result = subprocess.run(["ngspice", "-b", path], cwd=folder, env=environment, capture_output=True, text=True)
-    if result.returncode != 0 or "Transient op" in result.stdout or not os.path.exists(raw):
-        sys.exit(f"{corner}: no plain {state} solution, see {path}")
+    if result.returncode != 0 or not os.path.exists(raw) or "Transient op" in result.stdout and not fallback:
+        raise SystemExit(f"{name}: no plain {state} solution, see {path}")
     voltages = read_point(raw)
-    vdd, vddio = CORNERS[corner][3:]
+    vddio = CORNERS[corner][3]
     high = voltages["xdut.hot"] > 0.9 * vdd and voltages["disable"] > 0.9 * vddio
     low = voltages["xdut.hot"] < 0.1 * vdd and voltages["disable"] < 0.1 * vddio
     if not (high if state == "hot" else low):
-        sys.exit(f"{corner}: the {state} solution is not the {state} state")
-    print(f"{corner}: {len(voltages)} nodes, {state} state", file=sys.stderr)
-    return voltages
+        raise SystemExit(f"{name}: the {state} solution is not the {state} state")
+    print(f"{name}: {len(voltages)} nodes", file=sys.stderr)
+    return (corner, vdd, state), voltages
 
 
-def main():
+def main(arguments):
+    # A netlist with new nodes needs a first pass that may fall back on
+    # ngspice's transient operating point; the file it writes then starts a
+    # second, plain pass.
+    fallback = arguments == ["--bootstrap"]
+    if arguments and not fallback:
+        raise SystemExit("usage: make_nodeset.py [--bootstrap]")
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     folder = tempfile.mkdtemp(prefix="ortherm_nodeset_")
     shutil.copy(os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), folder)
     with open(os.path.join(folder, ".spiceinit"), "a") as handle:
         handle.write(f"\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     environment = dict(os.environ, PDK_ROOT=pdk, PDK="ihp-sg13g2")
-    solutions = {state: {corner: solve(folder, environment, corner, state) for corner in CORNERS}
-                 for state in ANALYSES}
 
+    # solve every corner, supply and state, four at a time
+    cases = [(corner, vdd, state) for corner in CORNERS for vdd in SUPPLIES for state in ANALYSES]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        solutions = dict(pool.map(lambda case: solve(folder, environment, *case, fallback), cases))
+
+    # write one expression a node
     lines = ["* ortherm nodeset, cold state (start_hot=0) and hot state (start_hot=1)",
              "* Generated by scripts/make_nodeset.py from the -40 C operating points and the",
-             "* 125 C ends of rising sweeps at tt, ss and ff. Rerun it after any change to the",
-             "* netlist."]
-    nodes = sorted(set.intersection(*(set(solutions[state][corner]) for state in ANALYSES for corner in CORNERS)))
+             "* 125 C ends of rising sweeps at ss, tt and ff, each at 1.08, 1.2 and 1.32 V.",
+             "* Rerun it after any change to the netlist."]
+    nodes = sorted(set.intersection(*(set(voltages) for voltages in solutions.values())))
     for node in nodes:
         pin = PIN.match(node)
         if pin:
             bit = f"{pin.group(1)}{pin.group(2)}"
             expression = f"vdd*(1-{bit})" if pin.group(3) else f"vdd*{bit}"
         else:
-            cold, hot = (polynomial({corner: solutions[state][corner][node] for corner in CORNERS})
-                         for state in ("cold", "hot"))
-            expression = f"start_hot ? {hot} : {cold}"
+            cold, hot = (by_corner({corner: polynomial({vdd: solutions[(corner, vdd, state)][node] for vdd in SUPPLIES})
+                                    for corner in CORNERS}) for state in ("cold", "hot"))
+            expression = f"start_hot ? ({hot}) : ({cold})"
         lines.append(f".nodeset v({node})={{{expression}}}")
     with open(TARGET, "w") as handle:
         handle.write("\n".join(lines) + "\n")
@@ -144,4 +171,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

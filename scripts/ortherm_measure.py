@@ -10,6 +10,10 @@ class MeasureError(Exception):
     pass
 
 
+class NoCrossing(MeasureError):
+    pass
+
+
 # ngspice wrdata files
 
 def read_wrdata(path, names):
@@ -39,6 +43,15 @@ def read_wrdata(path, names):
     return data
 
 
+def read_rows(rows, names=("disable", "tap", "ctat")):
+    """The sweep that read_wrdata would return for these wrdata rows."""
+    rows = list(rows)
+    data = {"x": [row[0] for row in rows]}
+    for index, name in enumerate(names):
+        data[name] = [row[2 * index + 1] for row in rows]
+    return data
+
+
 # crossings and edges
 
 def crossings(x, y, level, direction):
@@ -59,6 +72,38 @@ def first_crossing(x, y, level, direction, what):
     if not found:
         raise MeasureError(f"{what}: no {direction} through {level:g}")
     return found[0]
+
+
+# comparator folds
+
+# The comparator's switching point, TAP - CTAT, without mismatch. Its systematic
+# offset is under 0.05 mV at every corner (runs/comparator).
+SWITCH_POINT_V = 0.0
+FOLD_TOLERANCE_V = 1e-3
+
+
+def fold_crossing(sweep, level, direction, what, switch_point=SWITCH_POINT_V, tolerance=FOLD_TOLERANCE_V):
+    """First crossing of DISABLE through level, accepted only at the comparator's fold.
+
+    sweep holds x, disable, tap and ctat. At the last point before DISABLE jumps,
+    TAP - CTAT must lie within tolerance of the comparator's switching point;
+    a jump anywhere else means that the solver left its branch. Returns the
+    crossing and that input difference.
+    """
+    x, disable = sweep["x"], sweep["disable"]
+    for index in range(1, len(disable)):
+        before, after = disable[index - 1] - level, disable[index] - level
+        if direction == "rise" and before < 0 <= after or direction == "fall" and before > 0 >= after:
+            break
+    else:
+        raise NoCrossing(f"{what}: no {direction} through {level:g}")
+    difference = sweep["tap"][index - 1] - sweep["ctat"][index - 1]
+    if abs(difference - switch_point) > tolerance:
+        raise MeasureError(f"{what}: DISABLE jumps at {x[index]:g} with TAP - CTAT at {difference * 1e3:.2f} mV, "
+                           f"not within {tolerance * 1e3:g} mV of the switching point "
+                           f"{switch_point * 1e3:.2f} mV, so the sweep left its branch")
+    share = before / (before - after)
+    return x[index - 1] + share * (x[index] - x[index - 1]), difference
 
 
 def function_errors(up, down, vddio):
@@ -166,21 +211,37 @@ def bench_function(folder, vddio):
     report("errors", function_errors(up, down, vddio))
 
 
+SWEEP = ["disable", "tap", "ctat"]
+
+
 def bench_trip(folder, vddio):
     for setting in SETTINGS:
-        up = read_wrdata(os.path.join(folder, f"trip{setting}_up.dat"), ["disable"])
-        down = read_wrdata(os.path.join(folder, f"trip{setting}_down.dat"), ["disable"])
-        trip = first_crossing(up["x"], up["disable"], vddio / 2, "rise", f"trip{setting}")
-        release = first_crossing(down["x"], down["disable"], vddio / 2, "fall", f"release{setting}")
+        up = read_wrdata(os.path.join(folder, f"trip{setting}_up.dat"), SWEEP)
+        down = read_wrdata(os.path.join(folder, f"trip{setting}_down.dat"), SWEEP)
+        trip, trip_fold = fold_crossing(up, vddio / 2, "rise", f"trip{setting}")
+        release, release_fold = fold_crossing(down, vddio / 2, "fall", f"release{setting}")
         report(f"trip{setting}_c", trip)
         report(f"release{setting}_c", release)
+        report(f"trip{setting}_fold_mv", trip_fold * 1e3)
+        report(f"release{setting}_fold_mv", release_fold * 1e3)
         report("trip_error_c", trip - setting)
         report("hysteresis_c", trip - release)
 
 
 def bench_mismatch(folder, vddio):
-    up = read_wrdata(os.path.join(folder, "trip100_up.dat"), ["disable"])
-    report("trip100_c", first_crossing(up["x"], up["disable"], vddio / 2, "rise", "trip100"))
+    """Trip of one mismatch sample, checked against that sample's own switching point.
+
+    The comparator's offset differs from sample to sample, so its switching point
+    is taken from the fold of the release sweep.
+    """
+    up = read_wrdata(os.path.join(folder, "trip100_up.dat"), SWEEP)
+    down = read_wrdata(os.path.join(folder, "trip100_down.dat"), SWEEP)
+    release, switch_point = fold_crossing(down, vddio / 2, "fall", "release100", tolerance=math.inf)
+    trip, fold = fold_crossing(up, vddio / 2, "rise", "trip100", switch_point=switch_point)
+    report("trip100_c", trip)
+    report("release100_c", release)
+    report("fold_mv", fold * 1e3)
+    report("switch_point_mv", switch_point * 1e3)
 
 
 def bench_power(folder, vdd, vddio):
@@ -211,6 +272,21 @@ def bench_startup(folder, vdd):
         hot_start = first_crossing(time, trace["hot"], vdd / 2, "rise", "HOT")
         cold_read = max(0.0, hot_start - kick_end[-1])
     report("cold_read_us", cold_read * 1e6)
+
+
+def bench_stability(folder):
+    """Refuse a loop gain taken around an operating point that Newton did not reach."""
+    path = os.path.join(folder, "run.log")
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        log = handle.read()
+    if "Transient op" in log:
+        raise MeasureError("the operating point came from ngspice's transient fallback, so the AC analysis "
+                           "around it is not a loop gain")
+    if "loop_gain_peak_db" not in log:
+        raise MeasureError(f"{path}: no loop gain printed")
+    report("newton_op", 1)
 
 
 def run_command(main):
@@ -246,6 +322,8 @@ def main(arguments):
             bench_ramp(folder, temperature)
         elif bench == "startup":
             bench_startup(folder, vdd)
+        elif bench == "stability":
+            bench_stability(folder)
         else:
             raise SystemExit(f"unknown bench {bench}")
     except MeasureError as error:

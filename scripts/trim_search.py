@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """ortherm trim search"""
 
+import math
 import os
 import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from ortherm_measure import MeasureError, first_crossing, read_wrdata, run_command  # noqa: E402
+from ortherm_measure import SWEEP, MeasureError, fold_crossing, read_wrdata, run_command  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SETTINGS = {60: (0, 0), 80: (0, 1), 100: (1, 0), 120: (1, 1)}
@@ -14,7 +15,7 @@ SUPPLIES = (1.08, 1.2, 1.32)
 TRIM_VOLTS = 1.2
 STEP_C = 3.0
 LOWEST, HIGHEST = -8, 7
-SEARCH_SWEEPS = 3
+SEARCH_SWEEPS = 5
 START_C = -40
 STEP_SWEEP_C = 0.25
 
@@ -29,10 +30,37 @@ def code_bits(code):
     return tuple((word >> bit) & 1 for bit in (3, 2, 1, 0))
 
 
-def first_guess(trip, setting=100):
-    """Code expected to bring an untrimmed trip to the setting."""
-    steps = round((setting - trip) / STEP_C)
-    return max(LOWEST, min(HIGHEST, steps))
+def bracket_next(trips, target):
+    """The code to measure next, or None once target is bracketed.
+
+    trips maps measured codes to trip points, which rise with the code. The
+    search ends when two neighbouring codes lie on either side of target (a
+    trip at target counts as above), or when the end of the range lies on the
+    same side as every measured trip.
+    """
+    below = [code for code in trips if trips[code] < target]
+    above = [code for code in trips if trips[code] >= target]
+    if below and above and max(below) > min(above):
+        raise MeasureError(f"trip points do not rise with the trim code: {trips}")
+    if below and (max(below) == HIGHEST or max(below) + 1 in above):
+        return None
+    if above and not below and min(above) == LOWEST:
+        return None
+
+    # step from the code nearest the target by the slope seen so far
+    codes = sorted(code for code in trips if math.isfinite(trips[code]))
+    if not codes:
+        return None if LOWEST in trips else LOWEST
+    slope = STEP_C
+    if len(codes) >= 2 and trips[codes[-1]] != trips[codes[0]]:
+        slope = (trips[codes[-1]] - trips[codes[0]]) / (codes[-1] - codes[0])
+    if slope <= 0:
+        raise MeasureError(f"trip points do not rise with the trim code: {trips}")
+    nearest = min(codes, key=lambda code: abs(trips[code] - target))
+    guess = nearest + round((target - trips[nearest]) / slope)
+    low = max(below) + 1 if below else LOWEST
+    high = min(above) - 1 if above else HIGHEST
+    return max(low, min(high, guess))
 
 
 def best_code(trips, setting=100):
@@ -40,15 +68,6 @@ def best_code(trips, setting=100):
     if not trips:
         raise ValueError("no trip measured")
     return min(sorted(trips), key=lambda code: abs(trips[code] - setting))
-
-
-def next_code(trips, setting=100):
-    """The neighbour of the best code on the side of the setting, if not measured yet."""
-    best = best_code(trips, setting)
-    neighbour = best + 1 if trips[best] < setting else best - 1
-    if neighbour in trips or not LOWEST <= neighbour <= HIGHEST:
-        return None
-    return neighbour
 
 
 # simulation
@@ -69,9 +88,9 @@ VDDIO vddio 0 {{vddio}}
 XDUT vdd vddio 0 p_trip1 p_trip0 p_trim3 p_trim2 p_trim1 p_trim0 disable ortherm
 .control
 set num_threads=1
-save v(disable)
+save v(disable) v(xdut.tap) v(xdut.ctat)
 dc temp {start} {stop} {step}
-wrdata {output} v(disable)
+wrdata {output} v(disable) v(xdut.tap) v(xdut.ctat)
 .endc
 .end
 """
@@ -105,8 +124,9 @@ def sweep(folder, name, vdd, vddio, setting, code, start, stop, step):
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise MeasureError(f"ngspice failed on {name}, see {name}.log")
-    data = read_wrdata(os.path.join(folder, output), ["disable"])
-    return first_crossing(data["x"], data["disable"], vddio / 2, "rise", name)
+    data = read_wrdata(os.path.join(folder, output), SWEEP)
+    trip, _ = fold_crossing(data, vddio / 2, "rise", name)
+    return trip
 
 
 def main():
@@ -115,15 +135,19 @@ def main():
     write_spiceinit(folder)
 
     # search at 1.2 V, 100 C setting
-    trips = {0: rising_trip(folder, "search_0", TRIM_VOLTS, vddio, 100, 0)}
-    print(f"code 0: 100 C trip at {trips[0]:.2f} C", file=sys.stderr)
-    code = first_guess(trips[0])
-    while code is not None and code not in trips and len(trips) < SEARCH_SWEEPS:
+    trips = {}
+    code = 0
+    while code is not None:
+        if len(trips) == SEARCH_SWEEPS:
+            raise MeasureError(f"the code search did not end within {SEARCH_SWEEPS} sweeps: {trips}")
         trips[code] = rising_trip(folder, f"search_{code}", TRIM_VOLTS, vddio, 100, code)
         print(f"code {code}: 100 C trip at {trips[code]:.2f} C", file=sys.stderr)
-        code = next_code(trips) if len(trips) < SEARCH_SWEEPS else None
+        code = bracket_next(trips, 100)
     code = best_code(trips)
     print(f"trim_code = {code}")
+    if len(trips) > 1:
+        codes = sorted(trips)
+        print(f"trim_step_c = {(trips[codes[-1]] - trips[codes[0]]) / (codes[-1] - codes[0]):.3f}")
 
     # every setting at every supply with that code
     for supply in SUPPLIES:

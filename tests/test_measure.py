@@ -29,6 +29,21 @@ def step_sweep(start, stop, step, edge, low=0.0, high=3.3, rising=True):
     return temps, [high if temp > edge else low for temp in temps]
 
 
+def fold_sweep(start, stop, step, edge, rising=True, offset=0.0, slope=1.5e-3, hysteresis=15e-3):
+    """Rows of a sweep of DISABLE, TAP and CTAT with its fold at edge.
+
+    TAP - CTAT rises by slope a degree and passes offset at edge; on the hot
+    branch the hysteresis segment adds hysteresis to the tap.
+    """
+    temps, disable = step_sweep(start, stop, step, edge, rising=rising)
+    rows = []
+    for temp, level in zip(temps, disable):
+        ctat = 0.4 - 0.8e-3 * temp
+        tap = ctat + offset + slope * (temp - edge) + (hysteresis if level > 1 else 0.0)
+        rows.append((temp, level, temp, tap, temp, ctat))
+    return rows
+
+
 # wrdata files
 
 def test_read_wrdata_pairs_columns(tmp_path):
@@ -200,10 +215,9 @@ def test_window_outside_run_fails():
 
 def test_trip_bench_prints_trip_release_and_hysteresis(tmp_path, capsys):
     for setting, trip, release in ((60, 61.25, 50.05), (80, 78.05, 69.95), (100, 103.35, 92.25), (120, 118.05, 107.95)):
-        temps, up = step_sweep(setting - 45, setting + 40, 0.1, trip)
-        write(tmp_path / f"trip{setting}_up.dat", zip(temps, up))
-        temps, down = step_sweep(setting + 40, setting - 45, -0.1, release, rising=False)
-        write(tmp_path / f"trip{setting}_down.dat", zip(temps, down))
+        write(tmp_path / f"trip{setting}_up.dat", fold_sweep(setting - 45, setting + 40, 0.1, trip))
+        write(tmp_path / f"trip{setting}_down.dat",
+              fold_sweep(setting + 40, setting - 45, -0.1, release, rising=False, offset=-15e-3))
     measure.bench_trip(str(tmp_path), 3.3)
     lines = capsys.readouterr().out.splitlines()
     values = {}
@@ -238,63 +252,138 @@ def test_code_bits_twos_complement():
         trim.code_bits(8)
 
 
-def test_first_guess_sign_and_size():
-    # a trip 6.2 C low needs two steps up
-    assert trim.first_guess(93.8) == 2
-    assert trim.first_guess(106.1) == -2
-    assert trim.first_guess(40.0) == 7
-    assert trim.first_guess(160.0) == -8
-
-
 def test_best_code_either_order():
     assert trim.best_code({2: 100.9, 1: 98.5}) == 2
     assert trim.best_code({1: 98.5, 2: 100.9}) == 2
     assert trim.best_code({-1: 101.4, -2: 99.2}) == -2
 
 
-def test_next_code_moves_toward_setting():
-    assert trim.next_code({2: 98.9}) == 3
-    assert trim.next_code({2: 101.1}) == 1
-    assert trim.next_code({2: 98.9, 3: 101.8}) is None
-    assert trim.next_code({7: 97.0}) is None
+def test_bracket_search_moves_toward_the_target():
+    # 3 C a code: 93.8 C at code 0 asks for code 2, then its neighbour
+    assert trim.bracket_next({0: 93.8}, 100) == 2
+    assert trim.bracket_next({0: 93.8, 2: 99.0}, 100) == 3
+    assert trim.bracket_next({0: 93.8, 2: 99.0, 3: 102.1}, 100) is None
+    assert trim.bracket_next({0: 106.1}, 100) == -2
+    assert trim.bracket_next({0: 106.1, -2: 100.3}, 100) == -3
 
 
-# hot ramps at the 120 C setting: the code search
+def test_bracket_search_stops_at_the_range_ends():
+    assert trim.bracket_next({0: 60.0}, 100) == 7
+    assert trim.bracket_next({0: 60.0, 7: 81.0}, 100) is None
+    assert trim.bracket_next({0: 150.0, -8: 127.0}, 100) is None
 
-def test_hot120_search_steps_up_then_stops_below_the_die():
-    # trips 3 C a code, 112.9 C at code 0: code 3 gives 121.9, code 4 gives 124.9
-    assert hot120.next_code({0: 112.9}) == 3
-    assert hot120.next_code({0: 112.9, 3: 121.9}) == 4
-    assert hot120.next_code({0: 112.9, 3: 121.9, 4: 124.9}) == 5
-    assert hot120.next_code({0: 112.9, 3: 121.9, 4: 124.9, 5: 127.9}) is None
+
+def test_bracket_search_of_trips_above_the_window():
+    # a sweep that never trips counts as above the target
+    assert trim.bracket_next({0: float("inf")}, 125) == -8
+    assert trim.bracket_next({0: float("inf"), -8: float("inf")}, 125) is None
+    assert trim.bracket_next({0: float("inf"), -8: 118.0}, 125) == -6
+
+
+def test_bracket_search_refuses_trips_falling_with_the_code():
+    with pytest.raises(measure.MeasureError):
+        trim.bracket_next({0: 112.9, 3: 100.0}, 125)
+
+
+# hot ramps: the chosen code
+
+def test_hot_ramp_takes_the_highest_code_below_the_die():
     assert hot120.chosen_code({0: 112.9, 3: 121.9, 4: 124.9, 5: 127.9}) == 4
-
-
-def test_hot120_search_steps_down_from_a_high_trip():
-    # 146.9 C at code 0 and 2.9 C a code: -8 gives 123.7, -7 gives 126.6
-    assert hot120.next_code({0: 146.9}) == -8
-    assert hot120.next_code({0: 146.9, -8: 123.7}) == -7
-    assert hot120.next_code({-7: 126.6, 0: 146.9, -8: 123.7}) is None
-    assert hot120.chosen_code({-7: 126.6, 0: 146.9, -8: 123.7}) == -8
-
-
-def test_hot120_search_takes_the_top_code_when_every_trip_is_low():
-    assert hot120.next_code({0: 85.0}) == 7
-    assert hot120.next_code({0: 85.0, 7: 106.0}) is None
-    assert hot120.chosen_code({7: 106.0, 0: 85.0}) == 7
-
-
-def test_hot120_no_code_below_the_die_fails():
-    trips = {0: 150.0, -8: 127.0}
-    assert hot120.next_code(trips) is None
-    with pytest.raises(measure.MeasureError):
-        hot120.chosen_code(trips)
-
-
-def test_hot120_trips_falling_with_the_code_fail():
-    with pytest.raises(measure.MeasureError):
-        hot120.next_code({0: 112.9, 3: 100.0})
-
-
-def test_hot120_a_trip_at_the_die_counts_as_above():
+    assert hot120.chosen_code({5: 127.9, 4: 124.9, 3: 121.9, 0: 112.9}) == 4
     assert hot120.chosen_code({3: 124.99, 4: 125.0}) == 3
+
+
+def test_hot_ramp_no_code_below_the_die():
+    assert hot120.chosen_code({0: float("inf"), -8: 127.0}) is None
+
+
+# comparator folds
+
+def test_fold_of_a_clean_rising_sweep():
+    sweep = measure.read_rows(fold_sweep(40, 120, 0.25, 100.1))
+    trip, difference = measure.fold_crossing(sweep, 1.65, "rise", "trip100")
+    assert trip == pytest.approx(100.125, abs=0.13)
+    assert -0.4e-3 < difference <= 0
+
+
+def test_fold_of_a_clean_falling_sweep():
+    sweep = measure.read_rows(fold_sweep(120, 40, -0.25, 91.0, rising=False, offset=-15e-3))
+    release, difference = measure.fold_crossing(sweep, 1.65, "fall", "release100")
+    assert release == pytest.approx(91.125, abs=0.13)
+    assert 0 <= difference < 0.4e-3
+
+
+def test_jump_from_inside_the_band_is_refused():
+    # DISABLE jumps with TAP - CTAT still at -12.8 mV
+    sweep = measure.read_rows(fold_sweep(-40, 90, 0.25, 52.0, offset=-12.8e-3))
+    with pytest.raises(measure.MeasureError, match="left its branch"):
+        measure.fold_crossing(sweep, 1.65, "rise", "trip60")
+
+
+def test_fold_against_the_sample_switching_point_both_signs():
+    early = measure.read_rows(fold_sweep(40, 120, 0.25, 100.0, offset=0.8e-3))
+    late = measure.read_rows(fold_sweep(40, 120, 0.25, 100.0, offset=-0.8e-3))
+    measure.fold_crossing(early, 1.65, "rise", "a", switch_point=0.8e-3)
+    measure.fold_crossing(late, 1.65, "rise", "b", switch_point=-0.8e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.fold_crossing(early, 1.65, "rise", "c", switch_point=-0.8e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.fold_crossing(late, 1.65, "rise", "d", switch_point=0.8e-3)
+
+
+def test_fold_direction_is_kept():
+    sweep = measure.read_rows(fold_sweep(40, 120, 0.25, 100.0))
+    with pytest.raises(measure.NoCrossing):
+        measure.fold_crossing(sweep, 1.65, "fall", "trip100")
+
+
+def test_mismatch_bench_uses_the_sample_switching_point(tmp_path, capsys):
+    # a sample with 0.9 mV of comparator offset
+    write(tmp_path / "trip100_up.dat", fold_sweep(-40, 125, 0.25, 98.0, offset=0.9e-3))
+    write(tmp_path / "trip100_down.dat", fold_sweep(125, 60, -0.25, 90.0, rising=False, offset=0.9e-3 - 15e-3))
+    measure.bench_mismatch(str(tmp_path), 3.3)
+    values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(values["trip100_c"]) == pytest.approx(98.0, abs=0.13)
+    assert float(values["switch_point_mv"]) == pytest.approx(0.9, abs=0.4)
+
+
+def test_mismatch_bench_refuses_folds_that_disagree(tmp_path):
+    write(tmp_path / "trip100_up.dat", fold_sweep(-40, 125, 0.25, 98.0, offset=-3e-3))
+    write(tmp_path / "trip100_down.dat", fold_sweep(125, 60, -0.25, 90.0, rising=False, offset=-15e-3))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_mismatch(str(tmp_path), 3.3)
+
+
+def test_mismatch_bench_missing_release_fails(tmp_path):
+    write(tmp_path / "trip100_up.dat", fold_sweep(-40, 125, 0.25, 98.0))
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        measure.bench_mismatch(str(tmp_path), 3.3)
+
+
+def test_trip_bench_disable_only_file_fails(tmp_path):
+    for setting in (60, 80, 100, 120):
+        temps, up = step_sweep(setting - 45, setting + 40, 0.1, setting)
+        write(tmp_path / f"trip{setting}_up.dat", zip(temps, up))
+        write(tmp_path / f"trip{setting}_down.dat", zip(temps, up))
+    with pytest.raises(measure.MeasureError, match="columns"):
+        measure.bench_trip(str(tmp_path), 3.3)
+
+
+# stability bench
+
+def test_stability_newton_point_passes(tmp_path, capsys):
+    (tmp_path / "run.log").write_text("Note: Starting dynamic gmin stepping\nloop_gain_peak_db = -9.5\n")
+    measure.bench_stability(str(tmp_path))
+    assert "newton_op = 1" in capsys.readouterr().out
+
+
+def test_stability_transient_fallback_fails(tmp_path):
+    (tmp_path / "run.log").write_text("Note: Transient op started\nNote: Transient op finished successfully\n"
+                                      "loop_gain_peak_db = -9.5\n")
+    with pytest.raises(measure.MeasureError, match="transient fallback"):
+        measure.bench_stability(str(tmp_path))
+
+
+def test_stability_missing_log_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        measure.bench_stability(str(tmp_path))
