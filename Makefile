@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/ortherm.toml
 CORNERS := tt ss_cold ff_hot
-BENCHES := function trip trim mismatch power ramp ramp120 startup stability
+BENCHES := function trip trim mismatch power ramp ramp120 startup stability brownout
 CORNER ?= tt
 BENCH ?= function
 

@@ -65,7 +65,7 @@ The plan of ortherm was reviewed before any circuit was designed, and a second s
    * - RC-1
      - On a hot die (125 C) at the 120 C setting trimmed to trip just below 125 C, the comparator's overdrive is about 2 mV, so it reads cold for tens of microseconds after the core starts. If the release filter's time runs out first, DISABLE releases on a hot die. The ramp bench's hot case used only the 60 C setting, which has about 175 mV of overdrive.
      - blocks ramp_false_release
-     - The comparator's delay at 2.3 mV of overdrive is at most 8.6 us at tt and 11.6 us at ss, -40 C (``runs/comparator``), and the release filter's time is 20 to 85 us. The case is now a bench of its own: it searches the trim code whose 120 C trip lies highest below 125 C and runs both ramps in both orders on a 125 C die. At tt (code +4, trip 122.9 C, about 3 mV of overdrive) DISABLE stayed asserted in all four ramps, so the circuit was not changed. At ss_cold no code brings the trip below 125 C, so the case cannot be set up there until the CTAT corner spread is trimmable; that run stays open in ``signoff/pending``.
+     - The comparator's delay at 2.3 mV of overdrive is at most 8.6 us at tt and 11.6 us at ss, -40 C (``runs/comparator``), and the release filter's time is 20 to 85 us. The case is now a bench of its own: it searches the trim code whose 120 C trip lies highest below 125 C and runs both ramps in both orders on a 125 C die. With the first circuit, at tt (code +4, trip 122.9 C, about 3 mV of overdrive) DISABLE stayed asserted in all four ramps. The bench now runs at every corner (RV-8); with the present circuit one ramp at tt releases DISABLE, which stays open in ``signoff/pending``.
      - bench ramp120, the project's own row ramp_hot_120
    * - RV-1
      - The start-up's kick NMOS, with its gate at 0 V, leaked about 16 nA into PBIAS at ff, 125 C and 1.32 V, about 18 % of I0, which the mirrors copied into every branch, so the ff trips came 6 to 17 C early.

@@ -135,9 +135,37 @@ The rest came from I0 itself, which rose by 0.4 % from 1.08 to 1.32 V. With an i
 Every DC sweep point fell back to the transient operating point
 ----------------------------------------------------------------
 
-With the M2 cascode, the new trim and the new level-shifter leg in place, every point of a whole-circuit DC temperature sweep at ss and 1.08 V failed Newton, with a singular matrix at the level shifter's node B, and went to ngspice's transient fallback, so a 166-point sweep took over ten minutes. Core-only sweeps of the same circuit also stopped at -34 C at ff without a larger DC iteration limit. 100 GOhm from every node to ground (rshunt, as the ramp benches had used) cleared it: a 5-point sweep needed the fallback only for its first point, whose nodeset did not yet hold the new nodes, and a full 166-point sweep ran with that one fallback. Every bench now runs with ``rshunt=1e11 itl2=300`` from the ``[spice]`` section of ``signoff/ortherm.toml``. The shunt adds about 10 pA a node to the supply currents.
+With the M2 cascode, the new trim and the new level-shifter leg in place, every point of a whole-circuit DC temperature sweep at ss and 1.08 V failed Newton, with a singular matrix at the level shifter's node B, and went to ngspice's transient fallback, so a 166-point sweep took over ten minutes. Core-only sweeps of the same circuit also stopped at -34 C at ff without a larger DC iteration limit. 100 GOhm from every node to ground (rshunt, as the ramp benches had used) cleared it: a 5-point sweep needed the fallback only for its first point, whose nodeset did not yet hold the new nodes, and a full 166-point sweep ran with that one fallback. Every bench now runs with ``rshunt=1e11`` from the ``[spice]`` section of ``signoff/ortherm.toml``. The shunt adds about 10 pA a node to the supply currents.
 
 Additive-only trim missed its step and its proportions
 ------------------------------------------------------
 
 All sixteen trim steps sat below every tap, so one code added the same resistance to every setting. A trip of a PTAT tap against a CTAT voltage moves by T times the relative change of the trip slope, so the same resistance moves each setting's trip roughly with the square of its absolute temperature, while a shift of the CTAT threshold, which the trim must cancel, moves it with the absolute temperature. The step at the 100 C setting was 2.6 C, not 3 C. The trim now has two parts: 11.63 um of string a step below every tap, and 1.41 um a step added below Rs, which lowers I0 and so scales every tap by the same factor. The two lengths were fitted to core sweeps at codes -8 and +7 for steps of 3 C times T over 373 K at each setting. In the core sweeps of ``runs/tap_placement`` the span from code -8 to +7 at tt and 1.2 V is 40.3, 43.0, 45.2 and 46.1 C at the 60, 80, 100 and 120 C settings.
+
+Untrimmed corner spread, second and third attempts
+--------------------------------------------------
+
+The first attempt was the choice of the CTAT device (above). The second was the kick repair (above): at ff_hot it moved the trips from -37.4 to -45.6 C to -34.9 to -36.4 C of their settings, and at ss_cold it raised them by 2 to 3 C, so the spread between the two corners narrowed at three settings only.
+
+The third aimed at the pair's operating point. Its degeneration voltage is 1.10 times phi_t ln 8 at ss and 1.17 times at ff at 125 C, so a pair deeper in weak inversion should have cut about 5 C of the spread at each corner. The pair unit was widened from 22 fingers of 6/0.3 um to 22 fingers of 12/0.3 um, with the tap string of that time (placed about 1 C lower than now), and measured with the trip bench at both corners (``signoff sim signoff/ortherm.toml trip --corner C`` on a copy of the tree, not committed):
+
+================= ============================== ==============================
+Pair unit          ss_cold trip error, C           ff_hot trip error, C
+================= ============================== ==============================
+22 x 6/0.3 um      +39.4, +39.9, +38.9, +35.4      -33.4, -33.9, -34.1, -34.1
+22 x 12/0.3 um     +40.9, +40.6, +38.6, +33.4      -31.4, -31.9, -32.6, -33.4
+================= ============================== ==============================
+
+The spread between the corners at the 100 C setting fell only from 73.0 to 71.2 C, and VGS of M1 fell to 93 mV (2.7 phi_t) at ff and 125 C in the core sweeps, under the 4 phi_t that the plan asks for, so the wider pair was not kept. Core sweeps of two other changes showed no gain either: a CTAT device of 8 fingers in place of 32 (a quarter of the current density) made the error relative to absolute temperature larger at ss, and a long-channel device (2 x 1/10 um) changed the CTAT slope itself from 0.25 to 1.15 mV/C over the corners.
+
+The spread is the CTAT threshold's corner shift, about 10 % of absolute temperature (``runs/ctat_vgs``), against a trim range of 45 C. After three recorded attempts trimmed_trip stays open at ss_cold and ff_hot with the figures in ``signoff/pending``.
+
+Transient steps collapsed at a pin node
+---------------------------------------
+
+The first CI run of the circuit above lost four runs to a timestep too small: a 10 ns VDD-first ramp at ss_cold and -40 C and a 10 ns VDD dip at ff_hot and -40 C, at the pin node p_trip1, and the transient fallbacks at the fold of a trim check at ff_hot (p_trip1) and of mismatch sample 11 (N1). Reruns of each deck outside CI showed that a DC iteration limit of 300 (itl2, then in the options to help core-only sweeps) caused the two fallback failures, which ran without it, and that a pin node holding only its 1 fF of cshunt caused the ramp and dip failures, which ran with 100 fF on each pin or with chgtol=1e-16. The benches now run without the larger itl2, with chgtol=1e-16, and the harness loads each pin with 100 fF of wiring and protection.
+
+Hot ramp released DISABLE at the 120 C setting at tt
+----------------------------------------------------
+
+With the trip trimmed to 122.9 C (code +1) on a 125 C die, the 100 us ramp with VDDIO first released DISABLE from 187 to 196 us, while VDD rose through 1.04 to 1.14 V (ramp120 bench, first CI run). A rerun that saved the inner nodes showed two causes. VDD_OK went high at a VDD of 0.70 V, far below its rising threshold of 0.99 V, so the release filter's timer ran while VDD was still low, and below about 1.1 V the tap reads some millivolts low, so the comparator read cold with only 2 C of overdrive until VDD passed 1.14 V. Neither is fixed yet, and ramp_hot_120 stays open in ``signoff/pending``. The ramp bench's hot case, at the 60 C setting, does not see it because its comparator reads hot at any supply.

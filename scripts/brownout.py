@@ -34,7 +34,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from ortherm_measure import MeasureError, crossings, read_wrdata  # noqa: E402
+from ortherm_measure import MeasureError, corner_environment, crossings, read_wrdata  # noqa: E402
 
 DOWN_SHARE = 0.99
 JUDGED_VDDIO = 1.0
@@ -126,13 +126,10 @@ def main(arguments):
     if len(arguments) != 1:
         print("usage: brownout.py FOLDER", file=sys.stderr)
         return 2
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        vddio = float(os.environ["SIGNOFF_VDDIO"])
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as error:
-        print(f"error: SIGNOFF_VDD, SIGNOFF_VDDIO and SIGNOFF_TEMP must be numbers ({error})", file=sys.stderr)
+    corner = corner_environment()
+    if corner is None:
         return 2
+    vdd, vddio, temperature = corner
     path = os.path.join(arguments[0], "brownout.dat")
     try:
         trace = read_wrdata(path, ["vdd", "vddio", "disable"])

@@ -77,9 +77,12 @@ def first_crossing(x, y, level, direction, what):
 # comparator folds
 
 # The comparator's switching point, TAP - CTAT, without mismatch. Its systematic
-# offset is under 0.05 mV at every corner (runs/comparator).
+# offset is under 0.05 mV at the corners but reaches -1.15 mV at the crossings
+# (runs/comparator, runs/crossings/comparator), and the last point before a jump
+# lies up to one 0.25 C step, about 0.4 mV, short of the switching point, so a
+# fold is accepted within 1.5 mV. A sweep that left its branch jumped at -12.8 mV.
 SWITCH_POINT_V = 0.0
-FOLD_TOLERANCE_V = 1e-3
+FOLD_TOLERANCE_V = 1.5e-3
 
 
 def fold_crossing(sweep, level, direction, what, switch_point=SWITCH_POINT_V, tolerance=FOLD_TOLERANCE_V):
@@ -298,17 +301,23 @@ def run_command(main):
         sys.exit(1)
 
 
+def corner_environment():
+    """VDD, VDDIO and temperature of the corner that signoff runs, or None with a message."""
+    try:
+        return tuple(float(os.environ[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_VDDIO", "SIGNOFF_TEMP"))
+    except (KeyError, ValueError) as error:
+        print(f"error: SIGNOFF_VDD, SIGNOFF_VDDIO and SIGNOFF_TEMP must be numbers ({error})", file=sys.stderr)
+        return None
+
+
 def main(arguments):
     if len(arguments) < 2:
         raise SystemExit("usage: ortherm_measure.py BENCH FOLDER")
     bench, folder = arguments[0], arguments[1]
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        vddio = float(os.environ["SIGNOFF_VDDIO"])
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as error:
-        print(f"error: SIGNOFF_VDD, SIGNOFF_VDDIO and SIGNOFF_TEMP must be numbers ({error})", file=sys.stderr)
+    corner = corner_environment()
+    if corner is None:
         return 2
+    vdd, vddio, temperature = corner
     try:
         if bench == "function":
             bench_function(folder, vddio)

@@ -321,14 +321,14 @@ def test_jump_from_inside_the_band_is_refused():
 
 
 def test_fold_against_the_sample_switching_point_both_signs():
-    early = measure.read_rows(fold_sweep(40, 120, 0.25, 100.0, offset=0.8e-3))
-    late = measure.read_rows(fold_sweep(40, 120, 0.25, 100.0, offset=-0.8e-3))
-    measure.fold_crossing(early, 1.65, "rise", "a", switch_point=0.8e-3)
-    measure.fold_crossing(late, 1.65, "rise", "b", switch_point=-0.8e-3)
+    early = measure.read_rows(fold_sweep(40, 120, 0.25, 100.0, offset=1.2e-3))
+    late = measure.read_rows(fold_sweep(40, 120, 0.25, 100.0, offset=-1.2e-3))
+    measure.fold_crossing(early, 1.65, "rise", "a", switch_point=1.2e-3)
+    measure.fold_crossing(late, 1.65, "rise", "b", switch_point=-1.2e-3)
     with pytest.raises(measure.MeasureError):
-        measure.fold_crossing(early, 1.65, "rise", "c", switch_point=-0.8e-3)
+        measure.fold_crossing(early, 1.65, "rise", "c", switch_point=-1.2e-3)
     with pytest.raises(measure.MeasureError):
-        measure.fold_crossing(late, 1.65, "rise", "d", switch_point=0.8e-3)
+        measure.fold_crossing(late, 1.65, "rise", "d", switch_point=1.2e-3)
 
 
 def test_fold_direction_is_kept():

@@ -1,6 +1,6 @@
 # ortherm
 
-ortherm is an over-temperature detector for a motor-driver chip on IHP SG13G2. It runs from the 1.2 V core supply, senses the die with MOS devices only, and asserts a fail-safe 3.3 V DISABLE line when the die passes one of four pin-selected trip points (60, 80, 100 or 120 C). A subthreshold PTAT current, set by a degenerated sg13_lv pair, flows through a tapped rhigh string made of the same resistor as the degeneration resistor, and a two-stage comparator compares the selected tap with the Vgs of a diode-connected sg13_lv NMOS. The comparator's output opens a hysteresis segment at the bottom of the string, a release filter holds DISABLE asserted until the supplies and the core are valid, and an sg13_hv level shifter drives DISABLE. It is meant to draw under 1.5 uW from both supplies.
+ortherm is an over-temperature detector for a motor-driver chip on IHP SG13G2. It runs from the 1.2 V core supply, senses the die with MOS devices only, and asserts a fail-safe 3.3 V DISABLE line when the die passes one of four pin-selected trip points (60, 80, 100 or 120 C). A subthreshold PTAT current, set by a degenerated and cascoded sg13_lv pair, flows through a tapped rhigh string made of the same resistor as the degeneration resistor, and a two-stage comparator compares the selected tap with the Vgs of a diode-connected sg13_lv NMOS. The trim adds resistance below every tap and to the degeneration resistor, so one code moves each trip in proportion to its absolute temperature. The comparator's output opens a hysteresis segment at the bottom of the string, a release filter holds DISABLE asserted until the supplies and the core are valid, and again after either supply dips below its monitor's threshold, and an sg13_hv level shifter drives DISABLE. It is meant to draw under 1.5 uW from both supplies.
 
 ```
               VDD                                                     VDDIO
@@ -19,24 +19,40 @@ ortherm is an over-temperature detector for a motor-driver chip on IHP SG13G2. I
 
 ## Results
 
-First cut, schematic (transistors with junction areas and estimated wire loads). Each figure names the run that made it: single-bench runs of `signoff sim signoff/ortherm.toml BENCH --corner C` on this commit's circuit and benches, listed with their run times in `runs/bench_times.txt`. They are not a sign-off.
+Schematic (transistors with junction areas and estimated wire loads); no part of the core is drawn yet. Every figure comes from the first `.ci/run` of this circuit on a clean clone (commit ca6b00a, whose circuit and benches differ from this commit only in the simulator options and pin loads that its four failed runs asked for, see `doc/failures.rst`), except where the run column names `runs/`. It is not a sign-off.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
 | function errors, 80 C setting, -40 to 125 C and back | 0 | 0 | 0 | 0 | function |
-| untrimmed trip points, settings 60, 80, 100, 120 C | 100 C at tt: 95 to 105 | 58.9, 77.9, 95.9, 112.9 C | 98.4, 117.6, 134.1, 147.1 C | 22.6, 39.4, 58.1, 74.4 C | trip |
-| release points | | 50.9, 69.1, 87.1, 103.9 C | 91.4, 110.1, 126.6, 140.4 C | 15.4, 32.6, 49.6, 65.6 C | trip |
-| hysteresis, every setting | 5 to 15 C | 8.0 to 9.0 C | 6.75 to 7.5 C | 6.75 to 8.75 C | trip |
-| trim error, four settings, 1.08 to 1.32 V | -4 to 4 C | -3.4 to +4.4 C at code +2 (missed) | +9.9 to +19.6 C at code -8, 1.32 V checks stopped (missed) | -27.1 to -16.9 C at code +7 (missed) | trim |
-| mismatch sigma of the untrimmed 100 C trip, 30 samples | 3 C | 1.65 C | | | mismatch |
-| total power, 27 C | 1.5 uW | 0.554 uW (VDD 309 nA, VDDIO 55.6 nA) | | | power |
-| false releases, -40 and 125 C, 10 ns and 100 us ramps, both orders | 0 | 0 of 8 cases | 0 of 8 | 0 of 8 | ramp |
-| DISABLE valid after both supplies reach their minimum | 200 us | 70.7 us | 91.3 us | 55.7 us | ramp |
-| false releases on a 125 C die, 120 C setting trimmed to its highest trip below 125 C | 0 | 0 of 4 (code +4, trip 122.9 C) | no code trips below 125 C (code -8: 130.4 C) | 0 of 4 (code +7, trip 92.9 C) | ramp120 |
-| start-up settling, -40 and 125 C | 150 us | 39.5, 32.4 us | 45.3, 38.1 us | 33.3, 24.8 us | startup |
-| PTAT loop gain, peak (Tian's method at PBIAS) | -6 dB | -9.5 dB | -9.5 dB | -11.2 dB | stability |
+| untrimmed trip points, settings 60, 80, 100, 120 C | 100 C at tt: 95 to 105 | 60.1, 79.9, 99.9, 119.9 C | 100.6, 120.9, 139.6, 155.9 C | 28.1, 47.4, 66.6, 86.4 C | trip |
+| release points | | 51.4, 70.6, 89.9, 109.4 C | 91.9, 111.6, 130.6, 147.9 C | 19.6, 38.1, 56.6, 75.6 C | trip |
+| hysteresis, every setting | 5 to 15 C | 8.75 to 10.5 C | 8 to 9.25 C | 8.5 to 10.75 C | trip |
+| trim error, four settings, 1.08 to 1.32 V | -4 to 4 C | -0.6 to +0.6 C at code 0 | +13.6 to +18.4 C at code -8 (missed) | -12.4 to -10.1 C at code +7, one check stopped (missed) | trim |
+| trip change from 1.08 to 1.32 V, code 0 | | 1.0 to 1.25 C | | | trim |
+| trim step at the 100 C setting, span from code -8 to +7 | 3 C, 45 C | 3.0 C, 45.2 C (core sweep) | | | `runs/tap_placement` |
+| mismatch sigma of the untrimmed 100 C trip | 3 C | 1.65 C (29 of 30 samples, one stopped) | | | mismatch |
+| total power, 27 C | 1.5 uW | 0.612 uW (VDD 324 nA, VDDIO 67.8 nA) | | 1.29 uW at 125 C (stretch, 4 uW) | power |
+| false releases, -40 and 125 C, 10 ns and 100 us ramps, both orders | 0 | 0 of 8 | 0 of 7, one stopped | 0 of 8 | ramp |
+| DISABLE valid after both supplies reach their minimum | 200 us | 77.4 us | 117.8 us | 56.2 us | ramp |
+| false releases on a 125 C die, highest setting and code below 125 C | 0 | 1 of 4 (120 C, code +1, 122.9 C, missed) | 0 (100 C, code -6, 122.6 C) | 0 of 4 (120 C, code +7, 108.6 C) | ramp120 |
+| brown-out: DISABLE asserted after a supply falls, worst of 4 dips | 10 us | 7.06 us worst over the corners, one run at ff_hot stopped | | | brownout |
+| brown-out: releases not through the release filter | 0 | 0 | 0 | 0 | brownout |
+| start-up settling, -40 and 125 C | 150 us | 40.1, 34.3 us | 47.1, 39.7 us | 34.4, 29.4 us | startup |
+| PTAT loop gain, peak (Tian's method at PBIAS), Newton operating point | -6 dB | -9.49 dB | -9.41 dB | -9.68 dB | stability |
 
-The untrimmed trips move by about +38 C at ss_cold and -40 C at ff_hot, far beyond the trim range; this and the trim error at tt are the open rows of `signoff/pending`, with the model, the layout and the datasheet still to come. `doc/failures.rst` explains the design failures met so far.
+The untrimmed trips move by about +38 C at ss_cold and -33 C at ff_hot, beyond the 45 C trim, so trimmed_trip stays open at both corners after three recorded attempts. The open items, with the model, the drawn core and the datasheet still to come, are listed in `signoff/pending`; `doc/failures.rst` explains the design failures met so far and `doc/design_review.rst` the review findings.
+
+### Supply monitors
+
+DISABLE is asserted within 10 us of a fall of either supply to 0.75 V (VDD) or 2.0 V (VDDIO) and below, and is released again only through the release filter (brownout bench). The monitors' thresholds in the whole circuit (`runs/brownout`) are:
+
+| Condition | VDD falling / rising | VDDIO falling / rising |
+|---|---|---|
+| tt, -40 / 27 / 125 C | 0.861 / 0.901, 0.888 / 0.928, 0.954 / 0.993 V | 2.546 / 2.622, 2.516 / 2.613, 2.535 / 2.670 V |
+| ss, 1.08 V, -40 / 125 C | 0.881 / 0.927, 0.938 / 0.979 V | 2.587 / 2.652, 2.476 / 2.594 V |
+| ff, 1.32 V, -40 / 125 C | 0.948 / 0.985, 1.073 / 1.120 V | 2.554 / 2.645, 2.740 / 2.898 V |
+
+At ff and 125 C the VDD monitor's rising threshold lies above the lowest VDD of 1.08 V, and on a slow VDD ramp at 125 C VDD_OK was seen high at 0.70 V; both are open in `signoff/pending`, so nothing is claimed for them.
 
 ## Set-up and use
 
@@ -47,7 +63,7 @@ make typical    # simulate the whole circuit at tt: four trip points, hysteresis
 make test       # the measurement tests, then signoff run on every configuration in signoff/
 ```
 
-`make bench BENCH=trip CORNER=ss_cold` runs one bench at one corner. `.ci/run` installs pytest and calls `make test`.
+`make bench BENCH=trip CORNER=ss_cold` runs one bench at one corner. After any change to the netlist, run `python3 scripts/make_nodeset.py --bootstrap` and then `python3 scripts/make_nodeset.py` to solve the starting states again. `.ci/run` installs pytest and calls `make test`.
 
 ## Pins
 
