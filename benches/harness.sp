@@ -20,15 +20,15 @@ RTRIM2 s_trim2 p_trim2 10k
 RTRIM1 s_trim1 p_trim1 10k
 RTRIM0 s_trim0 p_trim0 10k
 
-* pin loads, wiring and protection
+* pin loads, pad, wiring and protection
 * Without them a pin node held only its 1 fF of cshunt, and transient
 * operating points and ramps stopped with a timestep too small there.
-CTRIP1 p_trip1 0 100f
-CTRIP0 p_trip0 0 100f
-CTRIM3 p_trim3 0 100f
-CTRIM2 p_trim2 0 100f
-CTRIM1 p_trim1 0 100f
-CTRIM0 p_trim0 0 100f
+CTRIP1 p_trip1 0 1p
+CTRIP0 p_trip0 0 1p
+CTRIM3 p_trim3 0 1p
+CTRIM2 p_trim2 0 1p
+CTRIM1 p_trim1 0 1p
+CTRIM0 p_trim0 0 1p
 
 * starting point for every operating point: the cold state (-40 C) unless a
 * deck sets start_hot=1 for the hot state (125 C, DISABLE asserted), as a

@@ -163,7 +163,7 @@ The spread is the CTAT threshold's corner shift, about 10 % of absolute temperat
 Transient steps collapsed at a pin node
 ---------------------------------------
 
-The first CI run of the circuit above lost four runs to a timestep too small: a 10 ns VDD-first ramp at ss_cold and -40 C and a 10 ns VDD dip at ff_hot and -40 C, at the pin node p_trip1, and the transient fallbacks at the fold of a trim check at ff_hot (p_trip1) and of mismatch sample 11 (N1). Reruns of each deck outside CI showed that a DC iteration limit of 300 (itl2, then in the options to help core-only sweeps) caused the two fallback failures, which ran without it, and that a pin node holding only its 1 fF of cshunt caused the ramp and dip failures, which ran with 100 fF on each pin or with chgtol=1e-16. The benches now run without the larger itl2, with chgtol=1e-16, and the harness loads each pin with 100 fF of wiring and protection.
+The first CI run of the circuit above lost four runs to a timestep too small: a 10 ns VDD-first ramp at ss_cold and -40 C and a 10 ns VDD dip at ff_hot and -40 C, at the pin node p_trip1, and the transient fallbacks at the fold of a trim check at ff_hot (p_trip1) and of mismatch sample 11 (N1). Reruns of each deck outside CI showed that a DC iteration limit of 300 (itl2, then in the options to help core-only sweeps) caused the two fallback failures, which ran without it, and that a pin node holding only its 1 fF of cshunt caused the ramp and dip failures, which ran with 100 fF on each pin or with chgtol=1e-16. The benches now run without the larger itl2 and with chgtol=1e-16. The second CI run still lost two runs the same way at p_trip1 (a 100 us VDDIO-first ramp and a 10 us VDD dip, both at ss_cold and -40 C); both ran with 1 pF on each pin, or with trtol=7, or with abstol=1e-14. The harness now loads each pin with 1 pF of pad, wiring and protection.
 
 Hot ramp released DISABLE at the 120 C setting at tt
 ----------------------------------------------------
