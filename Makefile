@@ -7,12 +7,15 @@ CORNERS := tt ss_cold ff_hot
 BENCHES := function trip trim mismatch power ramp ramp120 startup stability brownout
 CORNER ?= tt
 BENCH ?= function
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+DRAWN := $(basename $(notdir $(filter-out layout/kit.py layout/rules.py,$(wildcard layout/*.py))))
 
-.PHONY: typical test unit signoff bench help
+.PHONY: typical test unit signoff bench help layout
 
 help:
 	@echo "make typical                    whole circuit at tt: trip points, hysteresis, power"
 	@echo "make bench BENCH=NAME CORNER=C  one bench at one corner ($(BENCHES); $(CORNERS))"
+	@echo "make layout                     the drawn cells' GDS, into build/gds"
 	@echo "make unit                       tests of the measurement scripts"
 	@echo "make test                       unit tests, then signoff run on every configuration"
 
@@ -26,11 +29,17 @@ bench:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; choose one of: $(CORNERS)"; exit 2;; esac
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# drawn cells
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/kit.py
+	$(KLAYOUT_PYTHON) layout/$*.py
+
 unit:
 	$(PYTHON) -m pytest tests
 
 # every configuration in signoff/, whole
-signoff:
+signoff: layout
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
 
