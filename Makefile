@@ -10,12 +10,13 @@ BENCH ?= function
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 DRAWN := $(basename $(notdir $(filter-out layout/kit.py layout/rules.py,$(wildcard layout/*.py))))
 
-.PHONY: typical test unit signoff bench help layout
+.PHONY: typical test unit signoff bench help layout rules
 
 help:
 	@echo "make typical                    whole circuit at tt: trip points, hysteresis, power"
 	@echo "make bench BENCH=NAME CORNER=C  one bench at one corner ($(BENCHES); $(CORNERS))"
 	@echo "make layout                     the drawn cells' GDS, into build/gds"
+	@echo "make rules                      LU.b and wide-metal spacing on every drawn cell"
 	@echo "make unit                       tests of the measurement scripts"
 	@echo "make test                       unit tests, then signoff run on every configuration"
 
@@ -34,6 +35,9 @@ layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py layout/kit.py
 	$(KLAYOUT_PYTHON) layout/$*.py
+
+rules: layout
+	$(PYTHON) layout/rules.py $(DRAWN:%=build/gds/%.gds)
 
 unit:
 	$(PYTHON) -m pytest tests
