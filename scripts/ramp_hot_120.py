@@ -16,13 +16,12 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from ortherm_measure import MeasureError, NoCrossing, ramp_figures, read_wrdata, run_command  # noqa: E402
-from trim_search import SETTINGS, START_C, STEP_SWEEP_C, bracket_next, code_bits, sweep, write_spiceinit  # noqa: E402
+from trim_search import SETTINGS, START_C, STEP_SWEEP_C, code_bits, search_codes, sweep, write_spiceinit  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DIE_C = 125.0
 RAMPS = (1e-8, 1e-4)
 ORDERS = (0, 1)
-SEARCH_SWEEPS = 5
 VDD_MIN, VDDIO_MIN = 1.08, 3.0
 
 
@@ -84,14 +83,9 @@ def main():
 
     # the highest setting and code that trip below the die
     for setting in sorted(SETTINGS, reverse=True):
-        trips = {}
-        code = 0
-        while code is not None:
-            if len(trips) == SEARCH_SWEEPS:
-                raise MeasureError(f"the code search did not end within {SEARCH_SWEEPS} sweeps: {trips}")
-            trips[code] = trip_below_die(folder, f"search_{setting}_{code}", vdd, vddio, setting, code)
-            print(f"{setting} C setting, code {code}: trip at {trips[code]:.2f} C", file=sys.stderr)
-            code = bracket_next(trips, DIE_C)
+        trips = search_codes(
+            lambda code: trip_below_die(folder, f"search_{setting}_{code}", vdd, vddio, setting, code),
+            DIE_C, f"{setting} C setting")
         code = chosen_code(trips)
         if code is not None:
             break

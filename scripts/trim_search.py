@@ -63,6 +63,19 @@ def bracket_next(trips, target):
     return max(low, min(high, guess))
 
 
+def search_codes(measure, target, label):
+    """Trip points of the codes that bracket_next picks, from code 0, within SEARCH_SWEEPS sweeps."""
+    trips = {}
+    code = 0
+    while code is not None:
+        if len(trips) == SEARCH_SWEEPS:
+            raise MeasureError(f"the code search did not end within {SEARCH_SWEEPS} sweeps: {trips}")
+        trips[code] = measure(code)
+        print(f"{label}, code {code}: trip at {trips[code]:.2f} C", file=sys.stderr)
+        code = bracket_next(trips, target)
+    return trips
+
+
 def best_code(trips, setting=100):
     """Measured code whose trip lies closest to the setting; the smaller code wins a tie."""
     if not trips:
@@ -135,14 +148,8 @@ def main():
     write_spiceinit(folder)
 
     # search at 1.2 V, 100 C setting
-    trips = {}
-    code = 0
-    while code is not None:
-        if len(trips) == SEARCH_SWEEPS:
-            raise MeasureError(f"the code search did not end within {SEARCH_SWEEPS} sweeps: {trips}")
-        trips[code] = rising_trip(folder, f"search_{code}", TRIM_VOLTS, vddio, 100, code)
-        print(f"code {code}: 100 C trip at {trips[code]:.2f} C", file=sys.stderr)
-        code = bracket_next(trips, 100)
+    trips = search_codes(lambda code: rising_trip(folder, f"search_{code}", TRIM_VOLTS, vddio, 100, code),
+                         100, "100 C setting")
     code = best_code(trips)
     print(f"trim_code = {code}")
     if len(trips) > 1:

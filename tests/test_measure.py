@@ -287,6 +287,25 @@ def test_bracket_search_refuses_trips_falling_with_the_code():
 
 # hot ramps: the chosen code
 
+def test_code_search_measures_the_bracketing_codes():
+    measured = []
+
+    def measure(code):
+        measured.append(code)
+        return 93.8 + 3.0 * code
+
+    trips = trim.search_codes(measure, 100, "linear trim")
+    assert measured == [0, 2, 3]
+    assert trips == {0: 93.8, 2: 99.8, 3: 102.8}
+
+
+def test_code_search_that_never_brackets_fails():
+    # trips that jump about keep the search going until it gives up
+    values = iter([90.0, 99.9, 99.95, 99.97, 99.98, 99.99])
+    with pytest.raises(measure.MeasureError, match="did not end within 5 sweeps"):
+        trim.search_codes(lambda code: next(values), 100, "stuck trim")
+
+
 def test_hot_ramp_takes_the_highest_code_below_the_die():
     assert hot120.chosen_code({0: 112.9, 3: 121.9, 4: 124.9, 5: 127.9}) == 4
     assert hot120.chosen_code({5: 127.9, 4: 124.9, 3: 121.9, 0: 112.9}) == 4
