@@ -18,6 +18,8 @@ LOWEST, HIGHEST = -8, 7
 SEARCH_SWEEPS = 5
 START_C = -40
 STEP_SWEEP_C = 0.25
+# the span sweeps reach the ss trip at the highest code, near 160 C
+SPAN_STOP_C = 175
 
 
 # trim codes
@@ -155,6 +157,15 @@ def main():
     if len(trips) > 1:
         codes = sorted(trips)
         print(f"trim_step_c = {(trips[codes[-1]] - trips[codes[0]]) / (codes[-1] - codes[0]):.3f}")
+
+    # span of the whole code range at the 100 C setting
+    ends = {}
+    for end in (LOWEST, HIGHEST):
+        ends[end] = sweep(folder, f"span_{end}", TRIM_VOLTS, vddio, 100, end, START_C, SPAN_STOP_C, STEP_SWEEP_C)
+        print(f"100 C setting, code {end}: trip at {ends[end]:.2f} C", file=sys.stderr)
+    span = ends[HIGHEST] - ends[LOWEST]
+    print(f"trim_span_c = {span:.3f}")
+    print(f"trim_mean_step_c = {span / (HIGHEST - LOWEST):.3f}")
 
     # every setting at every supply with that code
     for supply in SUPPLIES:
