@@ -169,3 +169,8 @@ Hot ramp released DISABLE at the 120 C setting at tt
 ----------------------------------------------------
 
 With the trip trimmed to 122.9 C (code +1) on a 125 C die, the 100 us ramp with VDDIO first released DISABLE from 187 to 196 us, while VDD rose through 1.04 to 1.14 V (ramp120 bench, first CI run). A rerun that saved the inner nodes showed two causes. VDD_OK went high at a VDD of 0.70 V, far below its rising threshold of 0.99 V, so the release filter's timer ran while VDD was still low, and below about 1.1 V the tap reads some millivolts low, so the comparator read cold with only 2 C of overdrive until VDD passed 1.14 V. Neither is fixed yet, and ramp_hot_120 stays open in ``signoff/pending``. The ramp bench's hot case, at the 60 C setting, does not see it because its comparator reads hot at any supply.
+
+Comparator pair's first drawing failed DRC
+------------------------------------------
+
+The first layout of the comparator pair placed ten PMOS PCells in a row at a 5.2 um pitch with an n-tap at each end, and the kit's deck found 13 pSD.b and 4 LU.a errors (``signoff run signoff/comparator_pair.toml --only drc,lvs``). Each PCell draws its own pSD 0.18 um beyond its diffusion, which left gaps of 0.16 um between neighbours against the 0.31 um minimum, and the ptap1 strips of the substrate ring left the same kind of gap at its corners. The row is 54 um long, so the middle devices were more than 20 um from either n-tap. One pSD now covers each half row, the ring's corners are filled with pSD, and a third n-tap between the two halves ties the well, with the same neighbour on either side so the centroid stays shared. The next run had no DRC errors, and LVS matched in both.

@@ -12,6 +12,8 @@ Each folder holds a run that is too long or too special for CI, the command that
 | vdd_monitor | VDD monitor: thresholds, currents, dips and ramps at the three corners and the crossings | see `runs/vdd_monitor/README.txt` |
 | release_filter | first-cut release filter, before the brown-out repair: t_rel, reset by a HOT pulse, currents, supply ramps | see `runs/release_filter/README.txt` |
 | startup_kick | kick candidates: leakage at ff, 125 C and pull-down at ss, -40 C | see `runs/startup_kick/README.md` |
+| layout_comparator_pair | drawn comparator pair: DRC, LVS, offset sigma on the extracted cell and the schematic | see `runs/layout_comparator_pair/README.md` |
+| layout_ctat_device | drawn CTAT device: DRC, LVS, CTAT voltage at 100 C on the extracted cell and the schematic, its bias current in the whole circuit, finger count against voltage | see `runs/layout_ctat_device/README.md` |
 | tap_placement | core sweeps: tap lengths, trim steps, supply change, corner crossings, the core at the crossings | `python3 runs/tap_placement/core_sweep.py > runs/tap_placement/results.txt` |
 | brownout | brown-out bench at the three corners, both monitors' thresholds in the whole circuit | see `runs/brownout/README.txt` |
 | crossings | every block but the release filter at the specification's crossings | see `runs/crossings/README.txt` |
