@@ -20,6 +20,8 @@ The bench `benches/comparator_pair.sp` feeds the tail with 40 nA from VDD, holds
 
 The row judges the spread only. A swapped gate between the sides moves the mean offset, which a sigma does not show, but LVS catches it.
 
+The whole circuit was also run with both drawn cells extracted, see `runs/layout_ctat_device/README.md`.
+
 ## Commands
 
 From the root of the worktree, with `PDK_ROOT=/opt/pdk PDK=ihp-sg13g2`:

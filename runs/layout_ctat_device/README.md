@@ -41,6 +41,21 @@ The bench's schematic figures reproduce the circuit's CTAT voltages within 0.04 
 
 The row's bounds lie 0.6 mV beyond the schematic's ff_hot and ss_cold figures. One finger fewer fails at ff_hot and one more at ss_cold. A swapped gate or port moves the voltage by far more.
 
+## Whole circuit with both drawn cells
+
+On a copy of this tree whose `signoff/ortherm.toml` gives ctat_device and comparator_pair their layout keys, and whose nodeset names the CTAT device's inner nodes as the extracted netlist does (`xdut.xctat.xa_c1` in place of `xdut.xctat.xa.c1`, c1 to c3 unchanged), the whole circuit was run with both cells extracted and every other block as a schematic. The same benches ran on this tree for reference.
+
+| Bench | Corner | Schematic | Both cells extracted |
+|---|---|---|---|
+| function, errors | tt | 0 | 0 |
+| function, errors | ss_cold | | 0 |
+| function, errors | ff_hot | 0 | 0 |
+| power | tt | 0.612 uW (README) | 0.612 uW |
+| trip points, 60, 80, 100, 120 C settings | tt | 60.125, 79.875, 99.875, 119.88 C | 60.125, 80.125, 99.875, 119.88 C |
+| release points | tt | 51.375, 70.625, 89.875, 109.38 C | 51.375, 70.625, 89.875, 109.38 C |
+
+The 80 C trip differs by one 0.25 C step. There the schematic's sweep left the cold branch 0.55 mV before TAP reached CTAT, the extracted one 0.05 mV before, and the other trips' crossings agree within 0.005 mV. The function bench at ff_hot needed the transient fallback at one point of its rising sweep with the extracted cells, where the schematic got through with gmin stepping, and at one point of the falling sweep in both. The trip, trim, mismatch, ramp, ramp120, startup, stability and brownout benches were not run with the drawn cells.
+
 ## Commands
 
 From the root of the worktree, with `PDK_ROOT=/opt/pdk PDK=ihp-sg13g2`:
@@ -54,5 +69,7 @@ signoff sim signoff/ctat_device.toml ctat --corner C -j 1 --out RUN
 signoff sim signoff/ctat_device.toml ctat --corner C --schematic -j 1 --out RUN
 $PYTHON_EXE doc/plots/render_layout.py ctat_device
 ```
+
+The whole-circuit figures come from `signoff sim signoff/ortherm.toml BENCH --corner C -j 1 --out RUN`, run in the copy and in this tree.
 
 `signoff run` ends with `SIGNOFF PASS ctat_device` (drc, lvs, pex and the row at tt, ss_cold and ff_hot).
