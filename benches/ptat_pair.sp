@@ -24,13 +24,14 @@ BPHIT phit 0 V=1.380649e-23*(temper+273.15)/1.602176634e-19
 set num_threads=1
 dc istart 200n 0 -10n
 
-* degeneration voltage over phi_t, current and VGS of M1 at zero start-up current
-let vrs_over_phit = v(xdut.s)[20] / v(phit)[20]
-let i0_na = 1e9 * i(vn2)[20]
-let vgs_m1_mv = 1e3 * v(n1)[20]
-let vd2_mv = 1e3 * v(xdut.d2)[20]
+* read the last point, at zero start-up current
+let last = length(v(n1)) - 1
+let vrs_over_phit = v(xdut.s)[last] / v(phit)[last]
+let i0_na = 1e9 * i(vn2)[last]
+let vgs_m1_mv = 1e3 * v(n1)[last]
+let vd2_mv = 1e3 * v(xdut.d2)[last]
 
-* only a running loop gives figures
+* print figures only from a running loop
 if i0_na > 1
   print vrs_over_phit i0_na vgs_m1_mv vd2_mv
 else

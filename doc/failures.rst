@@ -174,3 +174,18 @@ Comparator pair's first drawing failed DRC
 ------------------------------------------
 
 The first layout of the comparator pair placed ten PMOS PCells in a row at a 5.2 um pitch with an n-tap at each end, and the kit's deck found 13 pSD.b and 4 LU.a errors (``signoff run signoff/comparator_pair.toml --only drc,lvs``). Each PCell draws its own pSD 0.18 um beyond its diffusion, which left gaps of 0.16 um between neighbours against the 0.31 um minimum, and the ptap1 strips of the substrate ring left the same kind of gap at its corners. The row is 54 um long, so the middle devices were more than 20 um from either n-tap. One pSD now covers each half row, the ring's corners are filled with pSD, and a third n-tap between the two halves ties the well, with the same neighbour on either side so the centroid stays shared. The next run had no DRC errors, and LVS matched in both.
+
+Pair bench settled in the zero-current state at ss_cold
+-------------------------------------------------------
+
+The first bench of the drawn pair closed the loop with an ideal mirror and started its operating point from a nodeset on N1 and S. At ss_cold (-40 C) Newton failed from that start, and so did gmin and source stepping, so ngspice's transient fallback returned the zero-current state: I0 of 0.13 nA and 0.004 phi_t across Rs (``signoff sim signoff/ptat_pair.toml pair --corner ss_cold --schematic`` on the first bench). The nodeset leaves the 189 inner nodes of the stacks at 0 V, and the kit's PSP model applies no Newton voltage limiting. The bench now injects a start-up current into N1 and sweeps it from 200 nA down to zero in 10 nA steps, so that each point starts from the one before, and takes its figures at zero start-up current. With any start-up current above zero the running state is the only solution, because eight units give a loop gain above one at low current. The sweep needs no transient fallback at any corner.
+
+Extracted pair lost the nodeset's node names
+--------------------------------------------
+
+With the drawn pair in the whole circuit (a copy of ``signoff/ortherm.toml`` with a layout key for ptat_pair, outside CI), the power bench at tt stopped at once with a ``.nodeset`` syntax error on ``v(xdut.xpair.xm1.c1)``. The extracted netlist is flat, so that node is ``xm1_c1`` there, and the node ``dt`` of the single schematic Rs is gone. The inner nodes of the eight M2 units, which are symmetric, were even named by their position (``net_26_36_7_2``). The layout now labels every inner diffusion node with its schematic name, so the extracted netlist names all 189 of them ``xm1_c1`` to ``xm2h_c21``. With the nodeset's names changed to that form and the ``xrs.dt`` entry dropped, in a copy of the tree, the power bench at tt gave 0.611 uW against 0.612 uW for the schematic, and the function bench at ss_cold gave 0 errors with the same single transient fallback as the schematic. The project's nodeset still carries the schematic's names, so it must be regenerated before ``signoff/ortherm.toml`` takes the layout.
+
+Two-finger cascode moved the M2 drains
+--------------------------------------
+
+XC2 was first drawn as two 5 um fingers on either side of N2, which LVS merges into the schematic's single 10 um device. The extracted pair then held D2 15 mV lower than the schematic at tt (455.3 against 470.1 mV in the pair bench), because the PSP model gives a 5 um finger another threshold than a 10 um one. XC2 is now drawn as one 10 um finger, as in the schematic, and D2 agrees within 0.2 mV.

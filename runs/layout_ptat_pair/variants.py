@@ -23,7 +23,7 @@ M2_UNIT = "XM2H D2 N1 S VSS ptat_unit"
 
 def variants(netlist):
     """Each fault as (name, netlist)."""
-    yield "drawn", netlist
+    yield "schematic", netlist
     yield "m2_seven_units", netlist.replace(M2_UNIT + "\n", "")
     yield "m2_nine_units", netlist.replace(M2_UNIT, M2_UNIT + "\nXM2I D2 N1 S VSS ptat_unit")
     yield "m2_unit_reversed", netlist.replace(M2_UNIT, "XM2H S N1 D2 VSS ptat_unit")
@@ -60,7 +60,7 @@ def main():
     env = dict(os.environ, PDK_ROOT="/opt/pdk", PDK="ihp-sg13g2")
     rows = []
     for name, cell in variants(netlist):
-        if name != "drawn" and cell == netlist:
+        if name != "schematic" and cell == netlist:
             sys.exit(f"variant {name} left the netlist unchanged")
         figures = []
         for corner in CORNERS:
@@ -69,7 +69,7 @@ def main():
             shutil.copy(SPICEINIT, os.path.join(folder, ".spiceinit"))
             with open(os.path.join(folder, "run.sp"), "w") as file:
                 file.write(deck(corner, cell, bench))
-            print(f"running {name} at {corner}", flush=True)
+            print(f"running {name} at {corner}", file=sys.stderr, flush=True)
             result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
                                     capture_output=True, text=True, timeout=600)
             with open(os.path.join(folder, "run.log"), "w") as file:
@@ -82,7 +82,6 @@ def main():
                 figures.append("no figure" + (" (fallback)" if fallback else ""))
         rows.append((name, figures))
 
-    print()
     print(f"{'variant':28s} " + " ".join(f"{corner:>12s}" for corner in CORNERS))
     for name, figures in rows:
         print(f"{name:28s} " + " ".join(f"{figure:>12s}" for figure in figures))
