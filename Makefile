@@ -10,13 +10,14 @@ BENCH ?= function
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 DRAWN := $(basename $(notdir $(filter-out layout/kit.py layout/rules.py,$(wildcard layout/*.py))))
 
-.PHONY: typical test unit signoff bench help layout rules
+.PHONY: typical test unit signoff bench help layout rules extract nodeset
 
 help:
 	@echo "make typical                    whole circuit at tt: trip points, hysteresis, power"
 	@echo "make bench BENCH=NAME CORNER=C  one bench at one corner ($(BENCHES); $(CORNERS))"
 	@echo "make layout                     the drawn cells' GDS, into build/gds"
 	@echo "make rules                      LU.b and wide-metal spacing on every drawn cell"
+	@echo "make nodeset                    solve the benches' starting states again, after any netlist change"
 	@echo "make unit                       tests of the measurement scripts"
 	@echo "make test                       unit tests, then signoff run on every configuration"
 
@@ -36,6 +37,14 @@ layout: $(DRAWN:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py layout/kit.py
 	$(KLAYOUT_PYTHON) layout/$*.py
 
+extract: layout
+	$(SIGNOFF) extract $(CONFIG) $(DRAWN)
+
+# two passes: the first may fall back on ngspice's transient operating point
+nodeset: extract
+	$(PYTHON) scripts/make_nodeset.py --bootstrap
+	$(PYTHON) scripts/make_nodeset.py
+
 rules: layout
 	$(PYTHON) layout/rules.py $(DRAWN:%=build/gds/%.gds)
 
@@ -47,7 +56,7 @@ signoff: layout
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
 
-test: unit signoff
+test: unit rules signoff
 
 %:
 	@echo "unknown target '$@'; run 'make help' for the targets"; exit 2

@@ -112,7 +112,7 @@ def main(paths):
             continue
         for rule, box in found:
             print(f"  {name}: {rule} at {box}")
-        print(f"{'PASS' if not found else 'FAIL'} {name}: {len(found)} violations of LU.b and the wide-metal spacing ({path})")
+        print(f"{'PASS' if not found else 'FAIL'} {name}: {len(found)} violations of the tie-distance and wide-metal rules ({path})")
         failed += bool(found)
     return 1 if failed else 0
 

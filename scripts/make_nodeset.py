@@ -8,8 +8,9 @@ falling temperature sweep needs for its first point. Each process corner has
 its own states, picked by the corner's VDDIO (3.0 V ss, 3.3 V tt, 3.6 V ff),
 and within a corner each node is a quadratic in vdd through the solutions at
 1.08, 1.2 and 1.32 V, so it is exact at those three supplies. Run this after
-any change to the netlist; it reads the nodeset now in benches/ to start its
-own solutions.
+any change to the netlist (make nodeset); it reads the nodeset now in
+benches/ to start its own solutions. Drawn cells enter as their extracted
+netlists, whose inner nodes are named x1_n for the schematic's x1.n.
 """
 
 import os
@@ -33,6 +34,8 @@ SPLITS = (3.15, 3.45)
 WORKERS = 4
 BLOCKS = ("ptat_pair", "mirror_bank", "startup", "ctat_device", "tap_string", "comparator_pair",
           "vdd_monitor", "vddio_monitor", "release_filter", "level_shifter")
+# drawn cells are simulated as extracted, as the benches do
+DRAWN = tuple(block for block in BLOCKS if os.path.exists(os.path.join(ROOT, "layout", f"{block}.py")))
 # The hot state is the end of a rising sweep at the 80 C setting: an
 # operating point cannot reach it from the cold nodeset.
 ANALYSES = {
@@ -43,9 +46,18 @@ ANALYSES = {
 PIN = re.compile(r"(?:p_|s_|xdut\.xstr\.)(trip|trim)(\d)(b?)$")
 
 
+def netlist(block):
+    if block not in DRAWN:
+        return os.path.join(ROOT, "circuit", f"{block}.sp")
+    path = os.path.join(ROOT, "build", "extracted", f"{block}.spice")
+    if not os.path.exists(path):
+        raise SystemExit(f"{block} is drawn but {os.path.relpath(path, ROOT)} is missing: run make extract first")
+    return path
+
+
 def deck(corner, vdd, state, raw, fallback):
     mos, res, cap, vddio = CORNERS[corner]
-    includes = "\n".join(f".include {ROOT}/circuit/{block}.sp" for block in BLOCKS)
+    includes = "\n".join(f".include {netlist(block)}" for block in BLOCKS)
     return f"""ortherm {state} operating point at {corner}
 .lib cornerMOSlv.lib {mos}
 .lib cornerMOShv.lib {mos}

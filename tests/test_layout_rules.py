@@ -138,4 +138,6 @@ def test_clean_case_passes(tmp_path, capsys):
     gds = write_gds(tmp_path / "clean.gds", [(1, 0, 0, 0, 1, 1), (14, 0, -0.1, -0.1, 1.1, 1.1), (1, 0, 3, 0, 5, 1),
                                              (8, 0, 0, 3, 5, 3.5), (8, 0, 0, 3.72, 5, 3.92)])
     assert rules.main([gds]) == 0
-    assert "PASS case: 0 violations" in capsys.readouterr().out
+    output = capsys.readouterr().out
+    assert "PASS case: 0 violations" in output
+    assert "LU.b" not in output
