@@ -189,3 +189,10 @@ Two-finger cascode moved the M2 drains
 --------------------------------------
 
 XC2 was first drawn as two 5 um fingers on either side of N2, which LVS merges into the schematic's single 10 um device. The extracted pair then held D2 15 mV lower than the schematic at tt (455.3 against 470.1 mV in the pair bench), because the PSP model gives a 5 um finger another threshold than a 10 um one. XC2 is now drawn as one 10 um finger, as in the schematic, and D2 agrees within 0.2 mV.
+
+Cascode bias copied into every mirror unit
+------------------------------------------
+
+When the M2 cascode was added, its bias branch (three 0.5/10 um PMOS into a thick-oxide diode) was pasted into the mirror unit's subcircuit as well as into the mirror bank. In the unit its nodes PBIAS, VCAS and VSS were local nets, so each of the five units carried four devices whose gates and bottom node floated, twenty in all, and the nodeset named their nodes (``xdut.xmir.xd.pbias`` and the like). They drew no current that the benches saw, because nothing tied the local VSS, but they were no part of the design. They were found while reading the netlists for the drawn pair, and are removed. The nodeset was solved again (``make nodeset``) for the new netlist together with the extracted cells.
+
+The nodeset generator now includes the drawn cells' extracted netlists, so its node names follow the extracted form (``xdut.xctat.xa_c1``). Note that ngspice 45 stops with a ``.nodeset`` syntax error on a node that does not exist, rather than ignoring it, so any netlist change that removes a named node needs ``make nodeset``, whose first pass was started here from a nodeset with the renamed entries and without the removed ones.
