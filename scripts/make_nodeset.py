@@ -69,7 +69,7 @@ def deck(corner, vdd, state, raw, fallback):
 {includes}
 VDD vdd 0 {{vdd}}
 VDDIO vddio 0 {{vddio}}
-.include {ROOT}/benches/harness.sp
+.include harness.sp
 XDUT vdd vddio 0 p_trip1 p_trip0 p_trim3 p_trim2 p_trim1 p_trim0 disable ortherm
 .control
 set num_threads=1
@@ -123,6 +123,35 @@ def by_corner(expressions):
     return f"vddio < {SPLITS[0]} ? {ss} : (vddio < {SPLITS[1]} ? {tt} : {ff})"
 
 
+def start_nodeset(folder, environment):
+    """The nodeset now in benches/, less the nodes that the netlist no longer has.
+
+    ngspice 45 stops with a syntax error on a nodeset of a missing node, after
+    a warning that names every such node, so a probe run finds them.
+    """
+    harness = open(os.path.join(ROOT, "benches", "harness.sp")).read()
+    if ".include benches/ortherm_nodeset.inc" not in harness:
+        raise SystemExit("benches/harness.sp no longer includes benches/ortherm_nodeset.inc")
+    with open(os.path.join(folder, "harness.sp"), "w") as handle:
+        handle.write(harness.replace(".include benches/ortherm_nodeset.inc", f".include {folder}/start.inc"))
+    lines = open(TARGET).read().splitlines()
+    missing = set()
+    for _ in range(3):
+        kept = [line for line in lines if not any(f"v({node})" in line for node in missing)]
+        with open(os.path.join(folder, "start.inc"), "w") as handle:
+            handle.write("\n".join(kept) + "\n")
+        path = os.path.join(folder, "probe.sp")
+        with open(path, "w") as handle:
+            handle.write(deck("tt", 1.2, "cold", os.path.join(folder, "probe.raw"), True).replace("op\n", ""))
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, env=environment, capture_output=True, text=True)
+        found = set(re.findall(r"Nodeset on non-existent node - (\S+), ignored", result.stdout + result.stderr))
+        if not found - missing:
+            print(f"starting from the nodeset less {len(missing)} missing nodes", file=sys.stderr)
+            return
+        missing |= found
+    raise SystemExit("the nodeset still names missing nodes after three probe runs")
+
+
 def solve(folder, environment, corner, vdd, state, fallback):
     name = f"{corner}_{round(vdd * 1000)}_{state}"
     raw = os.path.join(folder, f"{name}.raw")
@@ -155,6 +184,7 @@ def main(arguments):
     with open(os.path.join(folder, ".spiceinit"), "a") as handle:
         handle.write(f"\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     environment = dict(os.environ, PDK_ROOT=pdk, PDK="ihp-sg13g2")
+    start_nodeset(folder, environment)
 
     # solve every corner, supply and state, four at a time
     cases = [(corner, vdd, state) for corner in CORNERS for vdd in SUPPLIES for state in ANALYSES]
