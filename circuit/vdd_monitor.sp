@@ -38,6 +38,16 @@ XP24 SENSE SENSE P23 VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u 
 XN1 SENSE SENSE N1 VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XN2 N1 SENSE VSS VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
+* draw the rising supply's coupling back out of SENSE
+* A rising VDD couples through the gates of XP1-XP24 into SENSE, about 1.7 nA on a 100 us ramp at
+* tt and 125 C, and XS1-XS4 copied it as stack current. CMP then read a good supply from 0.45 V on
+* while the core current was still low, BIASED was never reset, and VDD_OK rose at 0.70 V. XEC and
+* XED copy the ramp's current and XEM sinks it from SENSE. A falling VDD turns both off, so falls
+* keep their early reading.
+XEC VDD EDGE cap_cmim w=8u l=8u $ 96 fF, two thirds of what cancels the coupling at tt, 125 C
+XED EDGE EDGE VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ thick oxide, leaks nothing into SENSE
+XEM SENSE EDGE VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ as XED; a thin-oxide 0.15/10 pair leaked enough at ff, 125 C to lift the rising threshold to 1.22 V
+
 * add hysteresis by bypassing two stack devices while VDD_OK is high
 XH TOP OKB P2 VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
