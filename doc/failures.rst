@@ -196,3 +196,12 @@ Cascode bias copied into every mirror unit
 When the M2 cascode was added, its bias branch (three 0.5/10 um PMOS into a thick-oxide diode) was pasted into the mirror unit's subcircuit as well as into the mirror bank. In the unit its nodes PBIAS, VCAS and VSS were local nets, so each of the five units carried four devices whose gates and bottom node floated, twenty in all, and the nodeset named their nodes (``xdut.xmir.xd.pbias`` and the like). They drew no current that the benches saw, because nothing tied the local VSS, but they were no part of the design. They were found while reading the netlists for the drawn pair, and are removed. The nodeset was solved again (``make nodeset``) for the new netlist together with the extracted cells.
 
 The nodeset generator now includes the drawn cells' extracted netlists, so its node names follow the extracted form (``xdut.xctat.xa_c1``). Note that ngspice 45 stops with a ``.nodeset`` syntax error on a node that does not exist, rather than ignoring it, so any netlist change that removes a named node needs ``make nodeset``, whose first pass was started here from a nodeset with the renamed entries and without the removed ones.
+
+VDD monitor read a good supply early on a fast hot ramp
+-------------------------------------------------------
+
+On a 100 us VDD ramp with VDDIO up and a 125 C die, VDD_OK rose at 0.70 V at tt and 0.84 V at ss (``runs/vdd_monitor/hot_ramp.sp``), against rising thresholds of 0.97 V on a 2 ms ramp. A 300 us ramp gave 1.005 V. Currents probed on a copy of the monitor showed the cause. The rising supply couples through the gate capacitance of the 24-device PMOS stack into SENSE, about 1.7 nA at tt and 125 C, while the stack itself passed 0.02 nA, and XS1-XS4 copied that current as if the stack carried it. The core current still lagged the ramp, so the PBIAS copy that pulls CMP up was weaker, and CMP read a good supply from 0.45 V on. CMP never went high, the flag BIASED was never reset, and it was set by the partly running core at 0.70 V. A debug capacitor that drew the coupling back out of SENSE moved the rise to 1.19 V, and no other change did.
+
+A 96 fF MIM capacitor from VDD into a thick-oxide NMOS diode now copies the ramp's current, and a matching NMOS sinks it from SENSE. A falling VDD turns both off, so falls keep the early reading that the coupling gives them. VDD_OK now rises at 1.10 V (tt), 1.15 V (ff) and after the ramp (ss) on the same ramp, and the 2 ms thresholds moved by 4 mV at most. A thin-oxide 0.15/10 um pair leaked enough at ff and 125 C to raise the rising threshold to 1.22 V, and two such devices in series still gave 1.12 V. Moving the stack's gates off SENSE onto a biased node of their own also cured the rise, but then a falling VDD pulled that node down and VDD_OK stayed high for 29 us through a 10 ns dip to 0.55 V at tt and -40 C, so it was not kept.
+
+With the fix the -40 C threshold runs (tt and ss) stopped with a timestep too small at p_trip1 or DISABLE as VDD_OK switched on the 2 ms rise, and ran with abstol=1e-14. The ramp120 bench at tt now gives 0 false releases.
