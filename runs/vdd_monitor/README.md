@@ -23,6 +23,23 @@ Before the change the same deck gave the same falling thresholds and rising thre
 
 On slow ramps (1 ms and 300 us, tt, 125 C, hot state) the comparator reads hot from a VDD of 0.61 V on, and the tap minus the CTAT voltage is 27.8 mV at 1.0 V, 29.4 mV at 1.1 V and 30.1 mV at 1.2 V. The tap therefore reads about 2.3 mV (1.5 C) low at 1.0 V, and the rising threshold of 0.971 V at tt and 125 C lies where that error is about 1.5 C. Raising it to 1.0 V would put the ff, 125 C threshold at about 1.06 V, so it was left where it is.
 
+Whole-circuit benches on the new circuit, every operating point without the transient fallback:
+
+| Row | Bench and corner | Limit | Value | Verdict |
+|---|---|---|---|---|
+| ramp_hot_120 | ramp120, tt (120 C setting, code +1, trip 122.88 C) | 0 | 0 false releases in 4 ramps | met |
+| brownout_assert | brownout, ff_hot, 8 runs | 10 us | 5.996 us | met |
+| brownout_release | brownout, ff_hot, 8 runs | 0 | 0 | met |
+| power | power, ff_hot | 1.5 uW | 1.290 uW (VDD 901.5 nA, VDDIO 27.8 nA) | met |
+
+The brown-out bench was not run at tt or ss_cold on this circuit.
+
+```
+signoff sim signoff/ortherm.toml ramp120 --corner tt -j 1 --out DIR
+signoff sim signoff/ortherm.toml brownout --corner ff_hot -j 1 --out DIR
+signoff sim signoff/ortherm.toml power --corner ff_hot -j 1 --out DIR
+```
+
 ## Commands
 
 Copy `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit` into the root of the work tree and run from there, for example
