@@ -26,24 +26,6 @@ def stub(cell, layout, x, y_from, net):
     via1(cell, layout, x, y)
 
 
-def tie_ring(cell, layout, x1, y1, x2, y2, gap=0.3):
-    """Substrate ties, 1 um wide, just outside the box x1..x2, y1..y2."""
-    length = round(x2 - x1 + 2, 2)
-    horizontal = kit.device(layout, "ptap1", w="1u", l=f"{length:.2f}u")
-    kit.place(cell, horizontal, x2 + 1, y1 - 1, rotation=90)
-    kit.place(cell, horizontal, x2 + 1, y2, rotation=90)
-    height = round(y2 - y1 - 2 * gap, 2)
-    vertical = kit.device(layout, "ptap1", w="1u", l=f"{height:.2f}u")
-    kit.place(cell, vertical, x1 - 1, y1 + gap)
-    kit.place(cell, vertical, x2, y1 + gap)
-
-    # join the corners on Metal1 and pSD
-    for x in (x1 - 1, x2):
-        for low, high in ((y1 - 0.5, y1 + gap + 0.5), (y2 - gap - 0.5, y2 + 0.5)):
-            kit.box(cell, layout, "Metal1", x + 0.08, low, x + 0.92, high)
-            kit.box(cell, layout, "pSD", x - 0.03, low, x + 1.03, high)
-
-
 def main():
     layout, top = kit.new_layout("comparator_pair")
     pmos = kit.device(layout, "pmos", w=f"{W}u", l=f"{L}u", ng=1)
@@ -99,7 +81,7 @@ def main():
         kit.pin(top, layout, "Metal2", net, bus_left, y - BUS_WIDTH / 2, bus_left + 1.0, y + BUS_WIDTH / 2)
 
     # substrate ties around the well and buses
-    tie_ring(top, layout, bus_left - 1.0, BUS["S"] - 1.2, well_right + 1.7, BUS["VDD"] + 1.0)
+    kit.tie_ring(top, layout, bus_left - 1.0, BUS["S"] - 1.2, well_right + 1.7, BUS["VDD"] + 1.0)
 
     kit.write(layout, top)
 

@@ -30,24 +30,6 @@ def contact_row(cell, layout, x1, x2, y):
         kit.box(cell, layout, "Cont", x, y, x + 0.16, y + 0.16)
 
 
-def tie_ring(cell, layout, x1, y1, x2, y2, gap=0.3):
-    """Substrate ties, 1 um wide, just outside the box x1..x2, y1..y2."""
-    length = round(x2 - x1 + 2, 2)
-    horizontal = kit.device(layout, "ptap1", w="1u", l=f"{length:.2f}u")
-    kit.place(cell, horizontal, x2 + 1, y1 - 1, rotation=90)
-    kit.place(cell, horizontal, x2 + 1, y2, rotation=90)
-    height = round(y2 - y1 - 2 * gap, 2)
-    vertical = kit.device(layout, "ptap1", w="1u", l=f"{height:.2f}u")
-    kit.place(cell, vertical, x1 - 1, y1 + gap)
-    kit.place(cell, vertical, x2, y1 + gap)
-
-    # join the corners on Metal1 and pSD
-    for x in (x1 - 1, x2):
-        for low, high in ((y1 - 0.5, y1 + gap + 0.5), (y2 - gap - 0.5, y2 + 0.5)):
-            kit.box(cell, layout, "Metal1", x + 0.08, low, x + 0.92, high)
-            kit.box(cell, layout, "pSD", x - 0.03, low, x + 1.03, high)
-
-
 def main():
     layout, top = kit.new_layout("ctat_device")
 
@@ -85,7 +67,7 @@ def main():
 
     # substrate ties around the strip, joined to the source end and the dummies
     ring = (dummies[0] - 1.0, -2.2, dummies[1] + 0.81 + 1.0, WIDTH + 1.5)
-    tie_ring(top, layout, *ring)
+    kit.tie_ring(top, layout, *ring)
     for x in dummies:
         kit.box(top, layout, "Metal1", x + 0.25, ring[1] - 0.5, x + 0.56, -1.1)
     kit.box(top, layout, "Metal1", strip_end - 0.23, ring[1] - 0.5, strip_end - 0.07, 0.0)

@@ -71,6 +71,24 @@ def pin(cell, layout, metal, net, x1, y1, x2, y2):
     cell.shapes(layer(layout, metal + ".text")).insert(text)
 
 
+def tie_ring(cell, layout, x1, y1, x2, y2, gap=0.3):
+    """Substrate ties, 1 um wide, just outside the box x1..x2, y1..y2."""
+    length = round(x2 - x1 + 2, 2)
+    horizontal = device(layout, "ptap1", w="1u", l=f"{length:.2f}u")
+    place(cell, horizontal, x2 + 1, y1 - 1, rotation=90)
+    place(cell, horizontal, x2 + 1, y2, rotation=90)
+    height = round(y2 - y1 - 2 * gap, 2)
+    vertical = device(layout, "ptap1", w="1u", l=f"{height:.2f}u")
+    place(cell, vertical, x1 - 1, y1 + gap)
+    place(cell, vertical, x2, y1 + gap)
+
+    # join the corners on Metal1 and pSD
+    for x in (x1 - 1, x2):
+        for low, high in ((y1 - 0.5, y1 + gap + 0.5), (y2 - gap - 0.5, y2 + 0.5)):
+            box(cell, layout, "Metal1", x + 0.08, low, x + 0.92, high)
+            box(cell, layout, "pSD", x - 0.03, low, x + 1.03, high)
+
+
 def write(layout, cell, name=None):
     path = os.path.join(ROOT, "build", "gds", (name or cell.name) + ".gds")
     os.makedirs(os.path.dirname(path), exist_ok=True)
