@@ -205,3 +205,10 @@ On a 100 us VDD ramp with VDDIO up and a 125 C die, VDD_OK rose at 0.70 V at tt 
 A 96 fF MIM capacitor from VDD into a thick-oxide NMOS diode now copies the ramp's current, and a matching NMOS sinks it from SENSE. A falling VDD turns both off, so falls keep the early reading that the coupling gives them. VDD_OK now rises at 1.10 V (tt), 1.15 V (ff) and after the ramp (ss) on the same ramp, and the 2 ms thresholds moved by 4 mV at most. A thin-oxide 0.15/10 um pair leaked enough at ff and 125 C to raise the rising threshold to 1.22 V, and two such devices in series still gave 1.12 V. Moving the stack's gates off SENSE onto a biased node of their own also cured the rise, but then a falling VDD pulled that node down and VDD_OK stayed high for 29 us through a 10 ns dip to 0.55 V at tt and -40 C, so it was not kept.
 
 With the fix the -40 C threshold runs (tt and ss) stopped with a timestep too small at p_trip1 or DISABLE as VDD_OK switched on the 2 ms rise, and ran with abstol=1e-14. The ramp120 bench at tt now gives 0 false releases.
+
+Trip moved with VDD through the simulator's shunt on every gate
+---------------------------------------------------------------
+
+At tt and code 0 the trim bench moved every setting's trip by -1.25 C from 1.08 to 1.32 V, against a review limit of 1 C, while the core alone had moved by about 0.7 C. Zero-volt sources in the PBIAS leads of every block (``runs/supply_sensitivity``, whole circuit at tt and 100 C) first showed a gate current that changed by 2.4 pA a device between the supplies, the same in every block whatever its size. That was not gate current. ngspice's ``rshunt`` also loads the PSP model's inner nodes, one of which sits at the gate voltage, so every one of the 63 gates on PBIAS drew V(PBIAS) / 100 GOhm from it, 0.41 nA in all at 1.08 V and 0.56 nA at 1.32 V. The PBIAS diode lost that share of the M2 current to the shunts, and the 154 pA difference moved the trip by 0.57 C. Without the shunt the gate currents into PBIAS change by 8 pA in total (0.03 C), the comparator's trip point by 32 uV (0.02 C), and the whole circuit's TAP - CTAT at 100 C moves by 0.54 C of trip, which is the core's own share.
+
+No circuit change is made. The benches should run with ``rshunt=1e13``, which cuts the artificial load by a factor of 100. With it the trips at tt moved by 0.5 to 0.75 C from 1.08 to 1.32 V at code 0 and by 0.25 to 0.75 C at code -1, the trim search's pick, and the trip bench ran at all three corners, at ff_hot too, where the run with ``rshunt=1e11`` stopped in a falling sweep with a timestep too small. The power at ff_hot fell from 1.28 to 1.22 uW, because the shunts themselves drew 14 nA from VDDIO. Note that the shunt had raised the tap: without it the untrimmed trips at tt rise by 1.5 to 2.5 C, so the taps, which were placed with the shunt in place, should be placed again.

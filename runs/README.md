@@ -18,4 +18,5 @@ Each folder holds a run that is too long or too special for CI, the command that
 | brownout | brown-out bench at the three corners, both monitors' thresholds in the whole circuit | see `runs/brownout/README.txt` |
 | crossings | every block but the release filter at the specification's crossings | see `runs/crossings/README.txt` |
 | layout_ptat_pair | drawn PTAT pair: DRC, LVS, wiring capacitance, the pair row on the extracted cell and the schematic, the pair bench on faulty schematics, whole-circuit runs with the drawn pair | see `runs/layout_ptat_pair/README.md` |
+| supply_sensitivity | trip change from 1.08 to 1.32 V: core sweeps, PBIAS gate current of every block, comparator offset, the benches' shunt on the models' gate nodes, trim checks at one code | see `runs/supply_sensitivity/README.md` |
 | bench_times.txt | run time and main figures of every bench at every corner, whole circuit, schematic | `signoff sim signoff/ortherm.toml BENCH --corner CORNER`, see the file |
