@@ -33,10 +33,10 @@ XP4 Q2 Q4 TRIM2B VSS trim_switch
 XP8 Q4 VSS TRIM3 VSS trim_switch
 
 * base and taps
-XRB T8 TAP120 VSS rhigh w=0.5u l=652.39u
-XR100 TAP120 TAP100 VSS rhigh w=0.5u l=87.20u
-XR80 TAP100 TAP80 VSS rhigh w=0.5u l=92.50u
-XR60 TAP80 TOP VSS rhigh w=0.5u l=100.37u
+XRB T8 TAP120 VSS rhigh w=0.5u l=661.53u
+XR100 TAP120 TAP100 VSS rhigh w=0.5u l=88.95u
+XR80 TAP100 TAP80 VSS rhigh w=0.5u l=95.84u
+XR60 TAP80 TOP VSS rhigh w=0.5u l=103.07u
 
 * tap select, TRIP0 then TRIP1
 XG60 TOP M0 TRIP0B TRIP0 VDD VSS tap_switch
