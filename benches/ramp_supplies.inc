@@ -16,6 +16,8 @@ VDDIO vddio 0 pwl(0 0 {vddio_start} 0 {vddio_start + tr} {vddio})
 * shunt, tt at the 120 C setting with 1 TOhm; rshunt of 10 GOhm, cshunt of
 * 10 fF or a smaller gmin did not clear both). It adds about 10 pA a node,
 * a few nA in all, and pulls an undriven node towards ground no faster than
-* 100 us.
+* 100 us. It loads PBIAS through every gate as well and lowers the trip by
+* about 2 C against the other benches' 10 TOhm, so the hot ramp's code search
+* sweeps with this same line (scripts/ramp_hot_120.py).
 .options rshunt=1e11
 XDUT vdd vddio 0 p_trip1 p_trip0 p_trim3 p_trim2 p_trim1 p_trim0 disable ortherm

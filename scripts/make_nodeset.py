@@ -65,7 +65,7 @@ def deck(corner, vdd, state, raw, fallback):
 .lib cornerCAP.lib {cap}
 .param vdd={vdd} vddio={vddio}
 .param trip1=0 trip0=1 trim3=0 trim2=0 trim1=0 trim0=0
-.options method=gear reltol=1e-4 trtol=1 cshunt=1e-15 rshunt=1e11 chgtol=1e-16
+.options method=gear reltol=1e-4 trtol=1 cshunt=1e-15 rshunt=1e13 chgtol=1e-16
 {includes}
 VDD vdd 0 {{vdd}}
 VDDIO vddio 0 {{vddio}}

@@ -31,10 +31,18 @@ def chosen_code(trips, die=DIE_C):
     return max(below) if below else None
 
 
+def ramp_options():
+    """The shunt line of the ramps' supplies, which moves the trip, for the search sweeps too."""
+    lines = [line for line in open(os.path.join(ROOT, "benches", "ramp_supplies.inc")) if line.startswith(".options")]
+    if len(lines) != 1:
+        raise MeasureError("benches/ramp_supplies.inc should hold exactly one .options line")
+    return lines[0].strip()
+
+
 def trip_below_die(folder, name, vdd, vddio, setting, code):
     """Trip of one sweep that stops just above the die; infinite if it never trips."""
     try:
-        return sweep(folder, name, vdd, vddio, setting, code, START_C, DIE_C + 1, STEP_SWEEP_C)
+        return sweep(folder, name, vdd, vddio, setting, code, START_C, DIE_C + 1, STEP_SWEEP_C, ramp_options())
     except NoCrossing:
         return float("inf")
 

@@ -87,7 +87,7 @@ def best_code(trips, setting=100):
 
 # simulation
 
-def deck_text(title, vdd, vddio, setting, code, start, stop, step, output):
+def deck_text(title, vdd, vddio, setting, code, start, stop, step, output, options=""):
     trip1, trip0 = SETTINGS[setting]
     trim3, trim2, trim1, trim0 = code_bits(code)
     header = os.environ["SIGNOFF_HEADER"]
@@ -95,6 +95,7 @@ def deck_text(title, vdd, vddio, setting, code, start, stop, step, output):
     return f"""{title}
 .include {header}
 .include {netlist}
+{options}
 .param vdd={vdd} vddio={vddio}
 .param trip1={trip1} trip0={trip0} trim3={trim3} trim2={trim2} trim1={trim1} trim0={trim0}
 VDD vdd 0 {{vdd}}
@@ -130,11 +131,12 @@ def rising_trip(folder, name, vdd, vddio, setting, code):
     return sweep(folder, name, vdd, vddio, setting, code, START_C, setting + 45, STEP_SWEEP_C)
 
 
-def sweep(folder, name, vdd, vddio, setting, code, start, stop, step):
+def sweep(folder, name, vdd, vddio, setting, code, start, stop, step, options=""):
     deck = os.path.join(folder, f"{name}.sp")
     output = f"{name}.dat"
     with open(deck, "w") as handle:
-        handle.write(deck_text(f"ortherm trim sweep {name}", vdd, vddio, setting, code, start, stop, step, output))
+        handle.write(deck_text(f"ortherm trim sweep {name}", vdd, vddio, setting, code, start, stop, step, output,
+                               options))
     with open(os.path.join(folder, f"{name}.log"), "w") as log:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:

@@ -312,6 +312,10 @@ def test_hot_ramp_takes_the_highest_code_below_the_die():
     assert hot120.chosen_code({3: 124.99, 4: 125.0}) == 3
 
 
+def test_hot_ramp_search_takes_the_ramps_shunt():
+    assert hot120.ramp_options() == ".options rshunt=1e11"
+
+
 def test_hot_ramp_no_code_below_the_die():
     assert hot120.chosen_code({0: float("inf"), -8: 127.0}) is None
 

@@ -14,9 +14,10 @@ CORNERS = {"tt": ("mos_tt", "res_typ"), "ss": ("mos_ss", "res_wcs"), "ff": ("mos
 BLOCKS = ("ptat_pair", "mirror_bank", "startup", "ctat_device", "tap_string")
 SETTINGS = (60, 80, 100, 120)
 # lengths of the base and tap segments in circuit/tap_string.sp, um
-SEGMENTS = {"base": 652.39, 120: 0.0, 100: 87.20, 80: 92.50, 60: 100.37}
-# the whole circuit trips this much below the core's crossing (trip bench at tt, 1.2 V)
-WHOLE_BELOW_CORE_C = {60: 0.75, 80: 0.53, 100: 0.29, 120: 0.07}
+SEGMENTS = {"base": 661.53, 120: 0.0, 100: 88.95, 80: 95.84, 60: 103.07}
+# the whole circuit trips this much below the core's crossing (trip bench at tt, 1.2 V,
+# with the drawn core extracted; negative: above)
+WHOLE_BELOW_CORE_C = {60: -1.73, 80: -1.69, 100: -1.42, 120: -1.30}
 COLUMNS = ("ctat", "xstr.tap120", "xstr.tap100", "xstr.tap80", "top", "xstr.t8", "xpair.s", "n1", "xpair.d2", "kick")
 
 
@@ -29,7 +30,7 @@ def deck(corner, vdd, code, name):
 .lib cornerMOSlv.lib {mos}
 .lib cornerMOShv.lib {mos}
 .lib cornerRES.lib {res}
-.options method=gear reltol=1e-4 cshunt=1e-15 rshunt=1e11 itl2=300
+.options method=gear reltol=1e-4 cshunt=1e-15 rshunt=1e13 itl2=300
 {includes}
 VDD vdd 0 {vdd}
 VT1 t1 0 0
