@@ -9,8 +9,10 @@ XDUT vdd vddio 0 p_trip1 p_trip0 p_trim3 p_trim2 p_trim1 p_trim0 disable ortherm
 set num_threads=1
 save v(disable) v(xdut.tap) v(xdut.ctat)
 
-* rise from -40 C, where the cold-state nodeset is the solution (benches/trip.sp)
-dc temp -40 125 0.25
+* rise from 60 C, below the release point, where the cold state is the only one
+* Two samples found no operating point at -40 C from the nodeset, and each point
+* of their sweep then fell back on a transient, for over 30 minutes.
+dc temp 60 125 0.25
 wrdata trip100_up.dat v(disable) v(xdut.tap) v(xdut.ctat)
 
 * fall from the hot state at 125 C for this sample's own switching point
