@@ -313,7 +313,7 @@ def test_hot_ramp_takes_the_highest_code_below_the_die():
 
 
 def test_hot_ramp_search_takes_the_ramps_shunt():
-    assert hot120.ramp_options() == ".options rshunt=1e11"
+    assert hot120.ramp_options() == ".options rshunt=1e11 abstol=1e-14"
 
 
 def test_hot_ramp_no_code_below_the_die():
