@@ -211,4 +211,14 @@ Trip moved with VDD through the simulator's shunt on every gate
 
 At tt and code 0 the trim bench moved every setting's trip by -1.25 C from 1.08 to 1.32 V, against a review limit of 1 C, while the core alone had moved by about 0.7 C. Zero-volt sources in the PBIAS leads of every block (``runs/supply_sensitivity``, whole circuit at tt and 100 C) first showed a gate current that changed by 2.4 pA a device between the supplies, the same in every block whatever its size. That was not gate current. ngspice's ``rshunt`` also loads the PSP model's inner nodes, one of which sits at the gate voltage, so every one of the 63 gates on PBIAS drew V(PBIAS) / 100 GOhm from it, 0.41 nA in all at 1.08 V and 0.56 nA at 1.32 V. The PBIAS diode lost that share of the M2 current to the shunts, and the 154 pA difference moved the trip by 0.57 C. Without the shunt the gate currents into PBIAS change by 8 pA in total (0.03 C), the comparator's trip point by 32 uV (0.02 C), and the whole circuit's TAP - CTAT at 100 C moves by 0.54 C of trip, which is the core's own share.
 
-No circuit change is made. The benches should run with ``rshunt=1e13``, which cuts the artificial load by a factor of 100. With it the trips at tt moved by 0.5 to 0.75 C from 1.08 to 1.32 V at code 0 and by 0.25 to 0.75 C at code -1, the trim search's pick, and the trip bench ran at all three corners, at ff_hot too, where the run with ``rshunt=1e11`` stopped in a falling sweep with a timestep too small. The power at ff_hot fell from 1.28 to 1.22 uW, because the shunts themselves drew 14 nA from VDDIO. Note that the shunt had raised the tap: without it the untrimmed trips at tt rise by 1.5 to 2.5 C, so the taps, which were placed with the shunt in place, should be placed again.
+No circuit change is made. The benches should run with ``rshunt=1e13``, which cuts the artificial load by a factor of 100. With it the trips at tt moved by 0.5 to 0.75 C from 1.08 to 1.32 V at code 0 and by 0.25 to 0.75 C at code -1, the trim search's pick, and the trip bench ran at all three corners, at ff_hot too, where the run with ``rshunt=1e11`` stopped in a falling sweep with a timestep too small. The power at ff_hot fell from 1.28 to 1.22 uW, because the shunts themselves drew 14 nA from VDDIO. Note that the shunt had raised the tap: without it the untrimmed trips at tt rise by 1.5 to 2.5 C, so the taps, which were placed with the shunt in place, should be placed again. The benches now run with ``rshunt=1e13`` (``[spice]`` in ``signoff/ortherm.toml`` and ``scripts/make_nodeset.py``), and the taps were placed again from core sweeps with the offsets of the whole-circuit trip bench with the drawn core extracted (``runs/tap_placement``). The trip bench at tt then gave 59.875, 79.875, 100.125 and 120.125 C, and the trim bench at tt moved every setting by 0.5 C from 1.08 to 1.32 V at code 0. The ramp and brown-out benches keep 100 GOhm, which their 10 ns edges need, so the hot ramp's code search sweeps with that shunt too.
+
+Mismatch samples stalled at -40 C
+---------------------------------
+
+With the drawn core extracted, two mismatch samples at tt (seeds 10 and 19) found no operating point at -40 C from the nodeset, and every point of their rising sweep then went to the transient fallback, so each ran past signoff's 30-minute limit (first CI run with the drawn core). A sweep of the same sample from 60 C converged by Newton at its first point in about a second. The mismatch bench now rises from 60 C, below every sample's release point, where the cold state is the only one; all 30 samples ran in 7 minutes (sigma 1.95 C).
+
+Ramp stopped at a pin node at ss_cold and -40 C
+-----------------------------------------------
+
+In the same CI run the 10 ns VDD-first ramp at ss_cold and -40 C stopped with a timestep too small at p_trip1 at 40.6 us, as VDD_OK switched. An absolute current tolerance of 10 fA (``abstol=1e-14``) in the ramps' options, which the VDD monitor's own threshold runs at -40 C had needed too, clears it: the case gives 0 false releases and DISABLE valid at 119.1 us.
