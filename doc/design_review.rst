@@ -75,8 +75,8 @@ The plan of ortherm was reviewed before any circuit was designed, and a second s
    * - RV-2
      - The trip moved by 1.7 to 3 C from 1.08 to 1.32 V at tt.
      - risks trimmed_trip
-     - Two causes were found and fixed (``doc/failures.rst``): gate leakage of the thin-oxide tap and trim switches into the string, and the drain voltage of M2. The trim switches are thick-oxide NMOS, the tap-select gates are small, and M2 has a cascode biased from a thick-oxide diode.
-     - trim bench, every setting at 1.08, 1.2 and 1.32 V (row trimmed_trip); ``runs/tap_placement``
+     - Three causes were found and fixed (``doc/failures.rst``): gate leakage of the thin-oxide tap and trim switches into the string, the drain voltage of M2, and the benches' own 100 GOhm shunt, which ngspice also puts on every MOS gate node and so loaded PBIAS through its 63 gates. The trim switches are thick-oxide NMOS, the tap-select gates are small, M2 has a cascode biased from a thick-oxide diode, and the benches shunt every node with 10 TOhm. The trip now moves by 0.5 C at every setting from 1.08 to 1.32 V at tt (trim bench, code 0, drawn core extracted).
+     - trim bench, every setting at 1.08, 1.2 and 1.32 V (row trimmed_trip); ``runs/tap_placement``, ``runs/supply_sensitivity``
    * - RV-3
      - Every trim step sat below every tap, so one code moved the four settings by different amounts, and the step at 100 C was 2.6 C.
      - blocks trimmed_trip
