@@ -55,8 +55,10 @@ XDUT vdd vddio 0 p_trip1 p_trip0 p_trim3 p_trim2 p_trim1 p_trim0 disable ortherm
 * falls, and slow VDD ramps at -40 C, stopped with a timestep too small at p_trip1 or
 * xdut.xrel.o1 as DISABLE switched. 1e-16 C cleared those cases, where a tenfold reltol or
 * trapezoidal integration cleared only some. The shunt is the ramp benches' own, for the
-* nodes that a supply at 0 V leaves without a DC path.
-.options rshunt=1e11 chgtol=1e-16
+* nodes that a supply at 0 V leaves without a DC path. An absolute tolerance of 10 fA, as
+* in the ramps, cleared a stop at p_trip1 on the way back from a 10 ns VDD dip to 0 V
+* (ss_cold, 125 C).
+.options rshunt=1e11 chgtol=1e-16 abstol=1e-14
 
 .control
 set num_threads=1
