@@ -221,4 +221,4 @@ With the drawn core extracted, two mismatch samples at tt (seeds 10 and 19) foun
 Ramp stopped at a pin node at ss_cold and -40 C
 -----------------------------------------------
 
-In the same CI run the 10 ns VDD-first ramp at ss_cold and -40 C stopped with a timestep too small at p_trip1 at 40.6 us, as VDD_OK switched. An absolute current tolerance of 10 fA (``abstol=1e-14``) in the ramps' options, which the VDD monitor's own threshold runs at -40 C had needed too, clears it: the case gives 0 false releases and DISABLE valid at 119.1 us.
+In the same CI run the 10 ns VDD-first ramp at ss_cold and -40 C stopped with a timestep too small at p_trip1 at 40.6 us, as VDD_OK switched. An absolute current tolerance of 10 fA (``abstol=1e-14``) in the ramps' options, which the VDD monitor's own threshold runs at -40 C had needed too, clears it: the case gives 0 false releases and DISABLE valid at 119.1 us. The brown-out bench stopped the same way at p_trip1 on the way back from a 10 ns VDD dip to 0 V at ss_cold and 125 C, and the same tolerance cleared it; all 24 brown-out runs then met both rows (worst assertion 7.06 us).

@@ -42,17 +42,29 @@ Schematic (transistors with junction areas and estimated wire loads); no part of
 
 The untrimmed trips move by about +38 C at ss_cold and -33 C at ff_hot, beyond the 45 C trim, so trimmed_trip stays open at both corners after three recorded attempts. The open items, with the model, the drawn core and the datasheet still to come, are listed in `signoff/pending`; `doc/failures.rst` explains the design failures met so far and `doc/design_review.rst` the review findings.
 
+### Drawn core
+
+The PTAT pair with Rs and the M2 cascode, the CTAT device and the comparator's input pair are drawn by `layout/*.py` with the kit's PCells and hand-drawn series stacks, and the whole-circuit benches simulate them as extracted by `signoff` (capacitance only). Each has a configuration of its own in `signoff/`, with one row on that cell; the figures are from `signoff run` on the extracted cell (`runs/layout_*`).
+
+| Cell | Area | Wiring | DRC, LVS | Row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| ptat_pair | 2690 um2 | 144 fF | 0 errors, match (200 devices) | voltage across Rs over kT/q, 2.28 to 2.50 | 2.394 | 2.341 | 2.446 |
+| ctat_device | 297 um2 | 9.5 fF | 0 errors, match (32 fingers) | CTAT voltage at 100 C at the circuit's bias, 231.5 to 333.7 mV | 277.11 mV | 333.08 mV | 232.09 mV |
+| comparator_pair | 815 um2 | 60 fF | 0 errors, match (10 devices) | offset sigma, 30 samples, 1 mV | 0.521 mV | 0.521 mV | 0.522 mV |
+
+The pair is a 3 x 3 common-centroid array with M1 at the centre, a ring of dummies and a substrate tie ring; Rs is eighteen straight segments beside it. The comparator pair is one row, dummy ABBA BAAB dummy, in one n-well. `make rules` finds no violation of LU.b or the wide-metal spacing in any of them. The plots are in `doc/plots`.
+
 ### Supply monitors
 
-DISABLE is asserted within 10 us of a fall of either supply to 0.75 V (VDD) or 2.0 V (VDDIO) and below, and is released again only through the release filter (brownout bench). The monitors' thresholds in the whole circuit (`runs/brownout`) are:
+DISABLE is asserted within 10 us of a fall of either supply to 0.75 V (VDD) or 2.0 V (VDDIO) and below, and is released again only through the release filter (brownout bench). The VDD monitor's thresholds in the whole circuit, on 2 ms ramps (`runs/vdd_monitor`, schematic, after the ramp-current repair), and the VDDIO monitor's (`runs/brownout`, schematic, before the M2 cascode and the split trim) are:
 
 | Condition | VDD falling / rising | VDDIO falling / rising |
 |---|---|---|
-| tt, -40 / 27 / 125 C | 0.861 / 0.901, 0.888 / 0.928, 0.954 / 0.993 V | 2.546 / 2.622, 2.516 / 2.613, 2.535 / 2.670 V |
-| ss, 1.08 V, -40 / 125 C | 0.881 / 0.927, 0.938 / 0.979 V | 2.587 / 2.652, 2.476 / 2.594 V |
-| ff, 1.32 V, -40 / 125 C | 0.948 / 0.985, 1.073 / 1.120 V | 2.554 / 2.645, 2.740 / 2.898 V |
+| tt, -40 / 125 C | 0.861 / 0.901, 0.929 / 0.971 V | 2.546 / 2.622, 2.535 / 2.670 V |
+| ss, 1.08 V, -40 / 125 C | 0.881 / 0.927, 0.932 / 0.976 V | 2.587 / 2.652, 2.476 / 2.594 V |
+| ff, 1.32 V, -40 / 125 C | 0.948 / 0.985, 0.983 / 1.030 V | 2.554 / 2.645, 2.740 / 2.898 V |
 
-At ff and 125 C the VDD monitor's rising threshold lies above the lowest VDD of 1.08 V, and on a slow VDD ramp at 125 C VDD_OK was seen high at 0.70 V; both are open in `signoff/pending`, so nothing is claimed for them.
+On a 100 us VDD ramp on a 125 C die VDD_OK rises at or above the rising threshold (1.10 V at tt, 1.15 V at ff).
 
 ## Set-up and use
 
@@ -63,7 +75,7 @@ make typical    # simulate the whole circuit at tt: four trip points, hysteresis
 make test       # the measurement tests, then signoff run on every configuration in signoff/
 ```
 
-`make bench BENCH=trip CORNER=ss_cold` runs one bench at one corner. After any change to the netlist, run `python3 scripts/make_nodeset.py --bootstrap` and then `python3 scripts/make_nodeset.py` to solve the starting states again. `.ci/run` installs pytest and calls `make test`.
+`make bench BENCH=trip CORNER=ss_cold` runs one bench at one corner. `make layout` draws the three core cells into `build/gds` with KLayout's Python module and the kit's PCells (`$PYTHON_EXE`), `make rules` checks them for the latch-up tie distance (LU.b) and the wide-metal spacing, and `make test` runs both before the sign-off. After any change to the netlist or a drawn cell, run `make nodeset` to solve the benches' starting states again; it simulates the drawn cells as `signoff extract` writes them. `.ci/run` installs pytest and calls `make test`.
 
 ## Pins
 
@@ -81,8 +93,9 @@ make test       # the measurement tests, then signoff run on every configuration
 | Folder | Contents |
 |---|---|
 | circuit/ | one hand-written SPICE subcircuit a block, and the top level `ortherm.sp` |
+| layout/ | the klayout.db scripts of the drawn cells, their shared kit module and the tie-distance and wide-metal check |
 | benches/ | the ngspice decks that `signoff` runs, and their shared harness |
-| signoff/ | `ortherm.toml`, the locked limits and `pending`, the list of what is not met or not built yet |
+| signoff/ | `ortherm.toml`, the locked limits, one configuration for each drawn cell, and `pending`, the list of what is not met or not built yet |
 | scripts/ | measurement and trim-search code, tested by `tests/` |
 | runs/ | recorded characterisation runs with the commands that made them |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures and the plots of the drawn cells (`scripts/render_layout.py`) |
