@@ -19,28 +19,28 @@ ortherm is an over-temperature detector for a motor-driver chip on IHP SG13G2. I
 
 ## Results
 
-Schematic (transistors with junction areas and estimated wire loads); no part of the core is drawn yet. Every figure comes from the first `.ci/run` of this circuit on a clean clone (commit ca6b00a, whose circuit and benches differ from this commit only in the simulator options and pin loads that its four failed runs asked for, see `doc/failures.rst`), except where the run column names `runs/`. It is not a sign-off.
+Whole circuit with the three drawn cells extracted (capacitance only) and every other block from its schematic, with junction areas and the estimated loads of the routes between blocks. Every figure comes from the last `.ci/run` on a clean clone (commit cf0c8ee), except where the run column names `runs/`. It is not a sign-off.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
 | function errors, 80 C setting, -40 to 125 C and back | 0 | 0 | 0 | 0 | function |
-| untrimmed trip points, settings 60, 80, 100, 120 C | 100 C at tt: 95 to 105 | 60.1, 79.9, 99.9, 119.9 C | 100.6, 120.9, 139.6, 155.9 C | 28.1, 47.4, 66.6, 86.4 C | trip |
-| release points | | 51.4, 70.6, 89.9, 109.4 C | 91.9, 111.6, 130.6, 147.9 C | 19.6, 38.1, 56.6, 75.6 C | trip |
-| hysteresis, every setting | 5 to 15 C | 8.75 to 10.5 C | 8 to 9.25 C | 8.5 to 10.75 C | trip |
-| trim error, four settings, 1.08 to 1.32 V | -4 to 4 C | -0.6 to +0.6 C at code 0 | +13.6 to +18.4 C at code -8 (missed) | -12.4 to -10.1 C at code +7, one check stopped (missed) | trim |
-| trip change from 1.08 to 1.32 V, code 0 | | 1.0 to 1.25 C | | | trim |
-| trim step at the 100 C setting, span from code -8 to +7 | 3 C, 45 C | 3.0 C, 45.2 C (core sweep) | | | `runs/tap_placement` |
-| mismatch sigma of the untrimmed 100 C trip | 3 C | 1.65 C (29 of 30 samples, one stopped) | | | mismatch |
-| total power, 27 C | 1.5 uW | 0.612 uW (VDD 324 nA, VDDIO 67.8 nA) | | 1.29 uW at 125 C (stretch, 4 uW) | power |
-| false releases, -40 and 125 C, 10 ns and 100 us ramps, both orders | 0 | 0 of 8 | 0 of 7, one stopped | 0 of 8 | ramp |
-| DISABLE valid after both supplies reach their minimum | 200 us | 77.4 us | 117.8 us | 56.2 us | ramp |
-| false releases on a 125 C die, highest setting and code below 125 C | 0 | 1 of 4 (120 C, code +1, 122.9 C, missed) | 0 (100 C, code -6, 122.6 C) | 0 of 4 (120 C, code +7, 108.6 C) | ramp120 |
-| brown-out: DISABLE asserted after a supply falls, worst of 4 dips | 10 us | 7.06 us worst over the corners, one run at ff_hot stopped | | | brownout |
+| untrimmed trip points, settings 60, 80, 100, 120 C | 100 C at tt: 95 to 105 | 59.9, 79.9, 100.1, 120.1 C | 100.1, 120.6, 140.4, 158.4 C | 28.1, 47.4, 67.1, 86.6 C | trip |
+| release points | | 51.4, 70.6, 90.4, 109.6 C | 91.4, 111.4, 131.1, 149.4 C | 19.9, 38.4, 57.1, 76.1 C | trip |
+| hysteresis, every setting | 5 to 15 C | 8.5 to 10.5 C | 8.75 to 9.25 C | 8.25 to 10.5 C | trip |
+| trim error, four settings, 1.08 to 1.32 V | -4 to 4 C | -0.375 to +0.375 C at code 0 | +14.9 to +18.1 C at code -8 (missed) | -13.4 to -10.6 C at code +7 (missed) | trim |
+| trip change from 1.08 to 1.32 V at the trim code | 1 C (review) | -0.5 C at every setting | | | trim |
+| trim span from code -8 to +7 at the 100 C setting, mean step | 45 C, 3 C | 44.75 C, 2.98 C (0.25 C resolution) | 41.25 C, 2.75 C | 43.75 C, 2.92 C | trim |
+| mismatch sigma of the untrimmed 100 C trip | 3 C | 1.95 C (30 samples) | | | mismatch |
+| total power, 27 C | 1.5 uW | 0.565 uW (VDD 316 nA, VDDIO 56.0 nA) | | 1.22 uW at 125 C (stretch, 4 uW) | power |
+| false releases, -40 and 125 C, 10 ns and 100 us ramps, both orders | 0 | 0 of 8 | 0 of 8 | 0 of 8 | ramp |
+| DISABLE valid after both supplies reach their minimum | 200 us | 77.8 us | 119.1 us | 109.8 us | ramp |
+| false releases on a 125 C die, highest setting and code below 125 C | 0 | 0 of 4 (120 C, code +2, trip 124.6 C) | 0 of 4 (100 C, code -5, trip 123.9 C) | 0 of 4 (120 C, code +7, trip 107.1 C) | ramp120 |
+| brown-out: DISABLE asserted after a supply falls, worst of 4 dips | 10 us | 6.42 us | 7.06 us | 6.02 us | brownout |
 | brown-out: releases not through the release filter | 0 | 0 | 0 | 0 | brownout |
-| start-up settling, -40 and 125 C | 150 us | 40.1, 34.3 us | 47.1, 39.7 us | 34.4, 29.4 us | startup |
-| PTAT loop gain, peak (Tian's method at PBIAS), Newton operating point | -6 dB | -9.49 dB | -9.41 dB | -9.68 dB | stability |
+| start-up settling, -40 and 125 C | 150 us | 40.8, 34.9 us | 47.6, 40.3 us | 35.2, 29.8 us | startup |
+| PTAT loop gain, peak (Tian's method at PBIAS), Newton operating point | -6 dB | -9.45 dB | -9.50 dB | -9.62 dB | stability |
 
-The untrimmed trips move by about +38 C at ss_cold and -33 C at ff_hot, beyond the 45 C trim, so trimmed_trip stays open at both corners after three recorded attempts. The open items, with the model, the drawn core and the datasheet still to come, are listed in `signoff/pending`; `doc/failures.rst` explains the design failures met so far and `doc/design_review.rst` the review findings.
+The untrimmed trips move by about +40 C at ss_cold and -33 C at ff_hot, beyond the 45 C trim, so trimmed_trip stays open at both corners after three recorded attempts. The open items, with the model and the datasheet still to come, are listed in `signoff/pending`; `doc/failures.rst` explains the design failures met so far and `doc/design_review.rst` the review findings. The whole `.ci/run` took about 42 minutes on 8 cores, above the 30 minutes aimed at.
 
 ### Drawn core
 
