@@ -40,7 +40,7 @@ Whole circuit with the three drawn cells extracted (capacitance only) and every 
 | start-up settling, -40 and 125 C | 150 us | 40.8, 34.9 us | 47.6, 40.3 us | 35.2, 29.8 us | startup |
 | PTAT loop gain, peak (Tian's method at PBIAS), Newton operating point | -6 dB | -9.45 dB | -9.50 dB | -9.62 dB | stability |
 
-The untrimmed trips move by about +40 C at ss_cold and -33 C at ff_hot, beyond the 45 C trim, so trimmed_trip stays open at both corners after three recorded attempts. The open items, with the model and the datasheet still to come, are listed in `signoff/pending`; `doc/failures.rst` explains the design failures met so far and `doc/design_review.rst` the review findings. The whole `.ci/run` took about 42 minutes on 8 cores, above the 30 minutes aimed at.
+The untrimmed trips move by about +40 C at ss_cold and -33 C at ff_hot, beyond the 45 C trim, so trimmed_trip stays open at both corners after three recorded attempts. The open items, with the model and the datasheet still to come, are listed in `signoff/pending`; `doc/failures.rst` explains the design failures met so far and `doc/design_review.rst` the review findings. The whole `.ci/run` took 2268 s (38 minutes) on 8 cores, above the 30 minutes aimed at (`runs/bench_times.txt`).
 
 ### Drawn core
 
