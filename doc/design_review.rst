@@ -65,7 +65,7 @@ The plan of ortherm was reviewed before any circuit was designed, and a second s
    * - RC-1
      - On a hot die (125 C) at the 120 C setting trimmed to trip just below 125 C, the comparator's overdrive is about 2 mV, so it reads cold for tens of microseconds after the core starts. If the release filter's time runs out first, DISABLE releases on a hot die. The ramp bench's hot case used only the 60 C setting, which has about 175 mV of overdrive.
      - blocks ramp_false_release
-     - The comparator's delay at 2.3 mV of overdrive is at most 8.6 us at tt and 11.6 us at ss, -40 C (``runs/comparator``), and the release filter's time is 20 to 85 us. The case is now a bench of its own: it searches the trim code whose 120 C trip lies highest below 125 C and runs both ramps in both orders on a 125 C die. With the first circuit, at tt (code +4, trip 122.9 C, about 3 mV of overdrive) DISABLE stayed asserted in all four ramps. The bench now runs at every corner (RV-8); with the present circuit one ramp at tt releases DISABLE, which stays open in ``signoff/pending``.
+     - The comparator's delay at 2.3 mV of overdrive is at most 8.6 us at tt and 11.6 us at ss, -40 C (``runs/comparator``), and the release filter's time is 20 to 85 us. The case is now a bench of its own: it searches the trim code whose 120 C trip lies highest below 125 C and runs both ramps in both orders on a 125 C die. With the first circuit, at tt (code +4, trip 122.9 C, about 3 mV of overdrive) DISABLE stayed asserted in all four ramps. The bench now runs at every corner (RV-8). One ramp at tt released DISABLE once the VDD monitor let VDD_OK rise at 0.70 V on a slow hot ramp; with the monitor repaired (``doc/failures.rst``) DISABLE stays asserted in every ramp at every corner, at a trip 0.4 C below the die at tt.
      - bench ramp120, the project's own row ramp_hot_120
    * - RV-1
      - The start-up's kick NMOS, with its gate at 0 V, leaked about 16 nA into PBIAS at ff, 125 C and 1.32 V, about 18 % of I0, which the mirrors copied into every branch, so the ff trips came 6 to 17 C early.
@@ -85,8 +85,8 @@ The plan of ortherm was reviewed before any circuit was designed, and a second s
    * - RV-4
      - VDD_OK reasserted on a falling supply, and a dip of either supply left DISABLE released for 16 to 26 us.
      - risks the fail-safe
-     - The monitors' nodes that kept their charge are now discharged by the supply's own comparator, and REL's pull-up is limited to a copy of the core current (``doc/failures.rst``).
-     - brownout bench, the project's own rows brownout_assert and brownout_release; ``runs/brownout``
+     - The monitors' nodes that kept their charge are now discharged by the supply's own comparator, and REL's pull-up is limited to a copy of the core current (``doc/failures.rst``). The VDD monitor also cancels the rising supply's coupling into its sense node, which had let VDD_OK rise at 0.70 V on a 100 us ramp at 125 C; the rising threshold is 0.97 to 1.03 V at 125 C (``runs/vdd_monitor``).
+     - brownout bench, the project's own rows brownout_assert and brownout_release; ramp120 bench; ``runs/brownout``, ``runs/vdd_monitor``
    * - RV-5
      - A rising sweep jumped to the hot state 7 C early with TAP - CTAT at -12.8 mV, and the figure was taken.
      - risks every trip row
