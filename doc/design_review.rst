@@ -65,7 +65,7 @@ The plan of ortherm was reviewed before any circuit was designed, and a second s
    * - RC-1
      - On a hot die (125 C) at the 120 C setting trimmed to trip just below 125 C, the comparator's overdrive is about 2 mV, so it reads cold for tens of microseconds after the core starts. If the release filter's time runs out first, DISABLE releases on a hot die. The ramp bench's hot case used only the 60 C setting, which has about 175 mV of overdrive.
      - blocks ramp_false_release
-     - The comparator's delay at 2.3 mV of overdrive is at most 8.6 us at tt and 11.6 us at ss, -40 C (``runs/comparator``), and the release filter's time is 20 to 85 us. The case is now a bench of its own: it searches the trim code whose 120 C trip lies highest below 125 C and runs both ramps in both orders on a 125 C die. With the first circuit, at tt (code +4, trip 122.9 C, about 3 mV of overdrive) DISABLE stayed asserted in all four ramps. The bench now runs at every corner (RV-8). One ramp at tt released DISABLE once the VDD monitor let VDD_OK rise at 0.70 V on a slow hot ramp; with the monitor repaired (``doc/failures.rst``) DISABLE stays asserted in every ramp at every corner, at a trip 0.4 C below the die at tt.
+     - The comparator's delay at 2.3 mV of overdrive is at most 8.6 us at tt and 11.6 us at ss, -40 C (``runs/comparator``), and the release filter's time is 20 to 85 us. The case is now a bench of its own: it searches the trim code whose 120 C trip lies highest below 125 C and runs both ramps in both orders on a 125 C die. With the first circuit, at tt (code +4, trip 122.9 C, about 3 mV of overdrive) DISABLE stayed asserted in all four ramps. The bench now runs at every corner (RV-8). One ramp at tt released DISABLE once the VDD monitor let VDD_OK rise at 0.70 V on a slow hot ramp; with the monitor repaired (``doc/failures.rst``) DISABLE stays asserted in every ramp at every corner, at a trip 0.4 C below the die at tt (ramp120 bench, drawn core extracted, CI run of cf0c8ee).
      - bench ramp120, the project's own row ramp_hot_120
    * - RV-1
      - The start-up's kick NMOS, with its gate at 0 V, leaked about 16 nA into PBIAS at ff, 125 C and 1.32 V, about 18 % of I0, which the mirrors copied into every branch, so the ff trips came 6 to 17 C early.
@@ -75,7 +75,7 @@ The plan of ortherm was reviewed before any circuit was designed, and a second s
    * - RV-2
      - The trip moved by 1.7 to 3 C from 1.08 to 1.32 V at tt.
      - risks trimmed_trip
-     - Three causes were found and fixed (``doc/failures.rst``): gate leakage of the thin-oxide tap and trim switches into the string, the drain voltage of M2, and the benches' own 100 GOhm shunt, which ngspice also puts on every MOS gate node and so loaded PBIAS through its 63 gates. The trim switches are thick-oxide NMOS, the tap-select gates are small, M2 has a cascode biased from a thick-oxide diode, and the benches shunt every node with 10 TOhm. The trip now moves by 0.5 C at every setting from 1.08 to 1.32 V at tt (trim bench, code 0, drawn core extracted).
+     - Three causes were found and fixed (``doc/failures.rst``): gate leakage of the thin-oxide tap and trim switches into the string, the drain voltage of M2, and the benches' own 100 GOhm shunt, which ngspice also puts on every MOS gate node and so loaded PBIAS through its 63 gates. The trim switches are thick-oxide NMOS, the tap-select gates are small, M2 has a cascode biased from a thick-oxide diode, and the benches shunt every node with 10 TOhm. The trip now moves by 0.5 C at every setting from 1.08 to 1.32 V at tt (trim bench, code 0, drawn core extracted, CI run of cf0c8ee).
      - trim bench, every setting at 1.08, 1.2 and 1.32 V (row trimmed_trip); ``runs/tap_placement``, ``runs/supply_sensitivity``
    * - RV-3
      - Every trim step sat below every tap, so one code moved the four settings by different amounts, and the step at 100 C was 2.6 C.
