@@ -59,6 +59,7 @@ XDUT vdd vddio 0 p_trip1 p_trip0 p_trim3 p_trim2 p_trim1 p_trim0 disable ortherm
 * in the ramps, cleared a stop at p_trip1 on the way back from a 10 ns VDD dip to 0 V
 * (ss_cold, 125 C).
 .options rshunt=1e11 chgtol=1e-16 abstol=1e-14
+.include benches/transient_options.inc
 
 .control
 set num_threads=1

@@ -3,6 +3,7 @@ ortherm supply ramps
 * The cold die (-40 C) uses the 120 C setting, released once both supplies are up.
 .param trip1=0 trip0=0 trim3=0 trim2=0 trim1=0 trim0=0
 .include benches/ramp_supplies.inc
+.include benches/transient_options.inc
 
 .control
 set num_threads=1

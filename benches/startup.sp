@@ -3,6 +3,7 @@ ortherm start-up from the zero-current state, 60 C setting
 VDD vdd 0 {vdd}
 VDDIO vddio 0 {vddio}
 .include benches/harness.sp
+.include benches/transient_options.inc
 XDUT vdd vddio 0 p_trip1 p_trip0 p_trim3 p_trim2 p_trim1 p_trim0 disable ortherm
 
 * dead core until 1 us

@@ -222,3 +222,12 @@ Ramp stopped at a pin node at ss_cold and -40 C
 -----------------------------------------------
 
 In the same CI run the 10 ns VDD-first ramp at ss_cold and -40 C stopped with a timestep too small at p_trip1 at 40.6 us, as VDD_OK switched. An absolute current tolerance of 10 fA (``abstol=1e-14``) in the ramps' options, which the VDD monitor's own threshold runs at -40 C had needed too, clears it: the case gives 0 false releases and DISABLE valid at 119.1 us. The brown-out bench stopped the same way at p_trip1 on the way back from a 10 ns VDD dip to 0 V at ss_cold and 125 C, and the same tolerance cleared it; all 24 brown-out runs then met both rows (worst assertion 7.06 us).
+
+CI ran past its 30 minutes
+--------------------------
+
+The whole ``.ci/run`` took 35 to 38 minutes on 8 cores. Its spec check was bound by CPU at about 29 minutes (``runs/bench_times.txt``), and the swapped-tap fault added the trip bench at tt once more, alone, for 7.7 minutes. Each falling sweep of the trip bench fell back on ngspice's transient operating point two or three times near its release (the point before the fold, the jump, and once more far below), each a 300 us transient in 100 ns steps of about a minute, and the four falling sweeps ran one after another.
+
+The fallback now runs in 300 ns steps, which took half the time with the same release point at tt (60 C setting: 101 s against 214 s for the whole falling sweep) and the same trips at ss_cold and ff_hot to within one 0.25 C step. Coarser steps than that stopped at ff_hot before, and a 30 us fallback left its point unsettled, so the next points fell back as well. The trip bench is a command bench now (``scripts/trip_bench.py``) that runs the four settings' sweeps side by side and stops each falling sweep 20 C below its own trip, beyond the largest hysteresis the specification allows, instead of 55 C below the setting, where the 60 C sweep fell back once more near 15 C. The ramp, brown-out and start-up benches take ngspice's default transient tolerance (``benches/transient_options.inc``): a 10 ns VDD dip to 0 V at -40 C asserted DISABLE after 2.0929 us against 2.0928 us with the DC benches' 1e-4, with 60 % of the time points.
+
+The KLU solver was tried as well. It took a fifth less time on a rising sweep with the same trip, but it called the matrix singular at a tap-select gate far below the release, and the transient fallback there stopped with a timestep too small (function bench at ss_cold, -33 C; the 60 C falling sweep at tt, 15.25 C). Sparse 1.3 stays.

@@ -5,6 +5,7 @@ import math
 import os
 import subprocess
 import sys
+import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from ortherm_measure import SWEEP, MeasureError, fold_crossing, read_wrdata, run_command  # noqa: E402
@@ -87,8 +88,9 @@ def best_code(trips, setting=100):
 
 # simulation
 
-def deck_text(title, vdd, vddio, setting, code, start, stop, step, output, options=""):
+def deck_text(title, vdd, vddio, setting, code, start, stop, step, output, options="", start_hot=False):
     trip1, trip0 = SETTINGS[setting]
+    hot = "alterparam start_hot=1\nreset\n" if start_hot else ""
     trim3, trim2, trim1, trim0 = code_bits(code)
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -105,7 +107,7 @@ XDUT vdd vddio 0 p_trip1 p_trip0 p_trim3 p_trim2 p_trim1 p_trim0 disable ortherm
 .control
 set num_threads=1
 save v(disable) v(xdut.tap) v(xdut.ctat)
-dc temp {start} {stop} {step}
+{hot}dc temp {start} {stop} {step}
 wrdata {output} v(disable) v(xdut.tap) v(xdut.ctat)
 .endc
 .end
@@ -114,8 +116,9 @@ wrdata {output} v(disable) v(xdut.tap) v(xdut.ctat)
 
 def write_spiceinit(folder):
     models = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    # the transient fallback of every bench, from [spice] init in signoff/ortherm.toml
-    lines = ["set num_threads=1", "set ng_nomodcheck", "optran 1 1 1 100n 300u 0"]
+    # take the transient fallback of every bench from signoff/ortherm.toml
+    with open(os.path.join(ROOT, "signoff", "ortherm.toml"), "rb") as handle:
+        lines = ["set num_threads=1", "set ng_nomodcheck"] + tomllib.load(handle)["spice"]["init"]
     lines += [f"osdi {os.path.join(models, name)}" for name in ("psp103.osdi", "r3_cmc.osdi")]
     lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
@@ -126,22 +129,27 @@ def rising_trip(folder, name, vdd, vddio, setting, code):
     """Trip point from one 0.25 C sweep from -40 C to 45 C above the setting.
 
     The sweep starts at -40 C, where the cold-state nodeset is the solution
-    itself, as the trip bench does (benches/trip.sp).
+    itself, as the trip bench does (scripts/trip_bench.py).
     """
     return sweep(folder, name, vdd, vddio, setting, code, START_C, setting + 45, STEP_SWEEP_C)
 
 
-def sweep(folder, name, vdd, vddio, setting, code, start, stop, step, options=""):
+def run_sweep(folder, name, vdd, vddio, setting, code, start, stop, step, options="", start_hot=False):
+    """One temperature sweep of the whole circuit, written to NAME.dat; its DISABLE, TAP and CTAT."""
     deck = os.path.join(folder, f"{name}.sp")
     output = f"{name}.dat"
     with open(deck, "w") as handle:
-        handle.write(deck_text(f"ortherm trim sweep {name}", vdd, vddio, setting, code, start, stop, step, output,
-                               options))
+        handle.write(deck_text(f"ortherm sweep {name}", vdd, vddio, setting, code, start, stop, step, output,
+                               options, start_hot))
     with open(os.path.join(folder, f"{name}.log"), "w") as log:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise MeasureError(f"ngspice failed on {name}, see {name}.log")
-    data = read_wrdata(os.path.join(folder, output), SWEEP)
+    return read_wrdata(os.path.join(folder, output), SWEEP)
+
+
+def sweep(folder, name, vdd, vddio, setting, code, start, stop, step, options=""):
+    data = run_sweep(folder, name, vdd, vddio, setting, code, start, stop, step, options)
     trip, _ = fold_crossing(data, vddio / 2, "rise", name)
     return trip
 
