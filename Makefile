@@ -10,7 +10,7 @@ BENCH ?= function
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 DRAWN := $(basename $(notdir $(filter-out layout/kit.py layout/rules.py,$(wildcard layout/*.py))))
 
-.PHONY: typical test unit signoff bench help layout rules extract nodeset
+.PHONY: typical test unit signoff bench help layout rules extract nodeset datasheet
 
 help:
 	@echo "make typical                    whole circuit at tt: trip points, hysteresis, power"
@@ -20,6 +20,7 @@ help:
 	@echo "make nodeset                    solve the benches' starting states again, after any netlist change"
 	@echo "make unit                       tests of the measurement scripts"
 	@echo "make test                       unit tests, then signoff run on every configuration"
+	@echo "make datasheet                  the datasheet's table and plots from the last signoff run"
 
 # whole circuit at typical
 typical:
@@ -60,3 +61,8 @@ test: unit rules signoff
 
 %:
 	@echo "unknown target '$@'; run 'make help' for the targets"; exit 2
+
+# datasheet table and plots, from build/signoff/ortherm/spec and runs/datasheet
+datasheet:
+	$(PYTHON) scripts/datasheet_tables.py
+	$(PYTHON) scripts/datasheet_plots.py

@@ -231,3 +231,10 @@ The whole ``.ci/run`` took 35 to 38 minutes on 8 cores. Its spec check was bound
 The fallback now runs in 300 ns steps, which took half the time with the same release point at tt (60 C setting: 101 s against 214 s for the whole falling sweep) and the same trips at ss_cold and ff_hot to within one 0.25 C step. Coarser steps than that stopped at ff_hot before, and a 30 us fallback left its point unsettled, so the next points fell back as well. The trip bench is a command bench now (``scripts/trip_bench.py``) that runs the four settings' sweeps side by side and stops each falling sweep 20 C below its own trip, beyond the largest hysteresis the specification allows, instead of 55 C below the setting, where the 60 C sweep fell back once more near 15 C. The ramp, brown-out and start-up benches take ngspice's default transient tolerance (``benches/transient_options.inc``): a 10 ns VDD dip to 0 V at -40 C asserted DISABLE after 2.0929 us against 2.0928 us with the DC benches' 1e-4, with 60 % of the time points.
 
 The KLU solver was tried as well. It took a fifth less time on a rising sweep with the same trip, but it called the matrix singular at a tap-select gate far below the release, and the transient fallback there stopped with a timestep too small (function bench at ss_cold, -33 C; the 60 C falling sweep at tt, 15.25 C). Sparse 1.3 stays.
+
+Trim range misses the 100 C setting at the slow and fast corners
+-----------------------------------------------------------------
+
+The datasheet's sweep of every trim code at the 100 C setting and 1.2 V (``runs/datasheet``, ``trip_by_code.csv``) shows that no code brings the trip within 4 C of 100 C at ss_cold or ff_hot. At ss_cold the trip runs from 116.875 C at code -8 to 158.125 C at code +7, and at ff_hot from 44.625 C to 88.375 C. The trim span is 41.25 and 43.75 C, close to the 44.75 C at tt, so the steps are not at fault. The untrimmed trip moves by about +40 and -32 C at these corners, which is the CTAT shift of the thin-oxide NMOS that ``doc/failures.rst`` explains, and that is beyond the -24 to +21 C of trim. Nothing is changed here, and trimmed_trip stays open in ``signoff/pending``.
+
+A side effect limits the datasheet's supply-current plot. At ff_hot the highest setting with code +7 trips between 105 and 110 C in this 5 C sweep (107.1 C in the ramp120 bench), so the cold state, and with it the plotted current, ends at 105 C there (``supply_current.csv``).

@@ -20,3 +20,4 @@ Each folder holds a run that is too long or too special for CI, the command that
 | layout_ptat_pair | drawn PTAT pair: DRC, LVS, wiring capacitance, the pair row on the extracted cell and the schematic, the pair bench on faulty schematics, whole-circuit runs with the drawn pair | see `runs/layout_ptat_pair/README.md` |
 | supply_sensitivity | trip change from 1.08 to 1.32 V: core sweeps, PBIAS gate current of every block, comparator offset, the benches' shunt on the models' gate nodes, trim checks at one code | see `runs/supply_sensitivity/README.md` |
 | bench_times.txt | run time and main figures of every bench at every corner, whole circuit, schematic | `signoff sim signoff/ortherm.toml BENCH --corner CORNER`, see the file |
+| datasheet | trip against trim code at the 100 C setting at every corner, cold-state supply currents against temperature | see `runs/datasheet/README.md` |
