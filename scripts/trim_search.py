@@ -6,6 +6,7 @@ import os
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from ortherm_measure import SWEEP, MeasureError, fold_crossing, read_wrdata, run_command  # noqa: E402
@@ -154,6 +155,22 @@ def sweep(folder, name, vdd, vddio, setting, code, start, stop, step, options=""
     return trip
 
 
+def run_parallel(function, jobs, workers=8):
+    """function(job) for every job, side by side, one ngspice thread each; every failure is reported."""
+    def attempt(job):
+        try:
+            return function(job), None
+        except MeasureError as error:
+            return None, str(error)
+
+    with ThreadPoolExecutor(max_workers=max(1, min(workers, len(jobs)))) as pool:
+        results = list(pool.map(attempt, jobs))
+    failures = [error for _, error in results if error]
+    if failures:
+        raise MeasureError("; ".join(failures))
+    return [result for result, _ in results]
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vddio = float(os.environ["SIGNOFF_VDDIO"])
@@ -168,22 +185,29 @@ def main():
         codes = sorted(trips)
         print(f"trim_step_c = {(trips[codes[-1]] - trips[codes[0]]) / (codes[-1] - codes[0]):.3f}")
 
+    # sweep both ends of the code range and every check side by side
+    ends = (LOWEST, HIGHEST)
+    checks = [(supply, setting) for supply in SUPPLIES for setting in SETTINGS]
+
+    def measure(job):
+        if job in ends:
+            trip = sweep(folder, f"span_{job}", TRIM_VOLTS, vddio, 100, job, START_C, SPAN_STOP_C, STEP_SWEEP_C)
+            print(f"100 C setting, code {job}: trip at {trip:.2f} C", file=sys.stderr)
+            return trip
+        supply, setting = job
+        return rising_trip(folder, f"check_{setting}_{round(supply * 1000)}", supply, vddio, setting, code)
+
+    trips = run_parallel(measure, list(ends) + checks)
+
     # span of the whole code range at the 100 C setting
-    ends = {}
-    for end in (LOWEST, HIGHEST):
-        ends[end] = sweep(folder, f"span_{end}", TRIM_VOLTS, vddio, 100, end, START_C, SPAN_STOP_C, STEP_SWEEP_C)
-        print(f"100 C setting, code {end}: trip at {ends[end]:.2f} C", file=sys.stderr)
-    span = ends[HIGHEST] - ends[LOWEST]
+    span = trips[1] - trips[0]
     print(f"trim_span_c = {span:.3f}")
     print(f"trim_mean_step_c = {span / (HIGHEST - LOWEST):.3f}")
 
     # every setting at every supply with that code
-    for supply in SUPPLIES:
-        for setting in SETTINGS:
-            millivolts = round(supply * 1000)
-            trip = rising_trip(folder, f"check_{setting}_{millivolts}", supply, vddio, setting, code)
-            print(f"trip{setting}_{millivolts}mv_c = {trip:.3f}")
-            print(f"trip_error_c = {trip - setting:.3f}")
+    for (supply, setting), trip in zip(checks, trips[2:]):
+        print(f"trip{setting}_{round(supply * 1000)}mv_c = {trip:.3f}")
+        print(f"trip_error_c = {trip - setting:.3f}")
     return 0
 
 

@@ -4,11 +4,10 @@
 import math
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from ortherm_measure import SETTINGS, SWEEP, MeasureError, bench_trip, fold_crossing, run_command  # noqa: E402
-from trim_search import START_C, STEP_SWEEP_C, run_sweep, write_spiceinit  # noqa: E402
+from trim_search import START_C, STEP_SWEEP_C, run_parallel, run_sweep, write_spiceinit  # noqa: E402
 
 # Each rising sweep starts at -40 C, where the cold-state nodeset is the
 # solution itself, and runs to 45 C above its setting. A sweep begun higher had
@@ -45,25 +44,14 @@ def main():
     # run the sweeps of the four settings side by side, one ngspice thread each
     def run(job):
         setting, (name, start, stop, step, start_hot) = job
-        try:
-            data = run_sweep(folder, name, vdd, vddio, setting, 0, start, stop, step, start_hot=start_hot)
-        except MeasureError as error:
-            return None, str(error)
+        data = run_sweep(folder, name, vdd, vddio, setting, 0, start, stop, step, start_hot=start_hot)
         print(f"{name}: {start:g} to {stop:g} C done", file=sys.stderr)
-        return data, None
-
-    def run_all(jobs):
-        with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-            results = list(pool.map(run, jobs))
-        failures = [error for _, error in results if error]
-        if failures:
-            raise MeasureError("; ".join(failures))
-        return [data for data, _ in results]
+        return data
 
     # rise for the trips, then fall from each setting's top past its release
-    ups = run_all([(setting, rising(setting)) for setting in SETTINGS])
+    ups = run_parallel(run, [(setting, rising(setting)) for setting in SETTINGS])
     trips = [fold_crossing(data, vddio / 2, "rise", f"trip{setting}")[0] for setting, data in zip(SETTINGS, ups)]
-    run_all([(setting, falling(setting, trip)) for setting, trip in zip(SETTINGS, trips)])
+    run_parallel(run, [(setting, falling(setting, trip)) for setting, trip in zip(SETTINGS, trips)])
 
     bench_trip(folder, vddio)
     return 0

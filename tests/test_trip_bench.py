@@ -48,3 +48,18 @@ def test_rising_deck_keeps_the_cold_state(monkeypatch):
     text = trim.deck_text("t", 1.2, 3.3, 60, 0, -40, 105, 0.25, "out.dat")
     assert "start_hot" not in text
     assert "dc temp -40 105 0.25" in text
+
+
+def test_parallel_runs_keep_the_order_of_their_jobs():
+    assert trim.run_parallel(lambda job: job * 2, [3, 1, 2]) == [6, 2, 4]
+
+
+def test_parallel_runs_report_every_failure():
+    def fail_odd(job):
+        if job % 2:
+            raise trim.MeasureError(f"sweep {job} failed")
+        return job
+
+    with pytest.raises(trim.MeasureError) as caught:
+        trim.run_parallel(fail_odd, [1, 2, 3])
+    assert "sweep 1 failed" in str(caught.value) and "sweep 3 failed" in str(caught.value)
