@@ -27,7 +27,7 @@ The trip figures are at the corner's models, temperature sweep and VDDIO, with V
 
 Each code is one rising DC sweep of the die temperature from -40 C to 175 C in 0.25 C steps at the 100 C setting, made by `sweep` of `scripts/trim_search.py`, which accepts a trip only at the comparator's fold. `trip_by_code.csv` holds the trip and the error against 100 C for every code, and the number of transient fallbacks in the sweep's log. There were none at tt and ss_cold. Six of the sixteen sweeps at ff_hot (codes -8, -7, -5, -2, 0 and +3) had one each. The log does not say which point it was, so `record.py collect` checks that TAP - CTAT is straight along the whole cold branch of every sweep (largest second difference 0.095, 0.030 and 0.119 mV at tt, ss_cold and ff_hot, against 1 mV for a point off its branch). The fallback is therefore the first point past the fold, where DISABLE is already at its rail, as in the trip bench.
 
-No code brings the 100 C trip within 4 C of its setting at ss_cold or ff_hot, which is the open trimmed_trip row (`doc/failures_sheet.rst`).
+No code brings the 100 C trip within 4 C of its setting at ss_cold or ff_hot, which is the open trimmed_trip row (`doc/failures.rst`).
 
 ## Supply current
 
