@@ -59,7 +59,10 @@ XDUT vdd vddio 0 p_trip1 p_trip0 p_trim3 p_trim2 p_trim1 p_trim0 disable ortherm
 * in the ramps, cleared a stop at p_trip1 on the way back from a 10 ns VDD dip to 0 V
 * (ss_cold, 125 C).
 .options rshunt=1e11 chgtol=1e-16 abstol=1e-14
-.include benches/transient_options.inc
+* A relative tolerance of 1e-3 stopped three of the four runs at ss_cold and -40 C with a
+* timestep too small at load_y; 3e-4 ran them, with the same worst assertion, 7.06 us, in
+* about two thirds of the time of 1e-4.
+.options reltol=3e-4
 
 .control
 set num_threads=1

@@ -27,6 +27,9 @@ EREPCTAT rep_ctat 0 xdut.ctat 0 1
 
 .control
 set num_threads=1
+* The operating point falls back on a transient at tt and -40 C, and that transient stopped
+* with a timestep too small in the 300 ns steps of the other benches.
+optran 1 1 1 100n 300u 0
 save v(xdut.xpair.s) v(xdut.kick) v(xdut.hot) v(xdut.n1) v(xdut.ctat) i(erepbias)
 tran 0.1u 300u
 wrdata startup.dat v(xdut.xpair.s) v(xdut.kick) v(xdut.hot)

@@ -1,5 +1,6 @@
-* transient tolerance of the ramp, brown-out and start-up benches
+* transient tolerance of the ramp and start-up benches
 * The DC benches keep reltol=1e-4 from signoff/ortherm.toml, which the folds of their sweeps need.
 * A transient is run with ngspice's default of 1e-3: a 10 ns VDD dip to 0 V on a -40 C die at tt
-* asserted DISABLE after 2.0929 us against 2.0928 us with 1e-4, with 60 % of the time points.
+* asserted DISABLE after 2.0929 us against 2.0928 us with 1e-4, with 60 % of the time points. The
+* brown-out bench stopped with it at ss_cold and uses a tolerance of its own.
 .options reltol=1e-3

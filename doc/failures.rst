@@ -228,7 +228,7 @@ CI ran past its 30 minutes
 
 The whole ``.ci/run`` took 35 to 38 minutes on 8 cores. Its spec check was bound by CPU at about 29 minutes (``runs/bench_times.txt``), and the swapped-tap fault added the trip bench at tt once more, alone, for 7.7 minutes. Each falling sweep of the trip bench fell back on ngspice's transient operating point two or three times near its release (the point before the fold, the jump, and once more far below), each a 300 us transient in 100 ns steps of about a minute, and the four falling sweeps ran one after another.
 
-The fallback now runs in 300 ns steps, which took half the time with the same release point at tt (60 C setting: 101 s against 214 s for the whole falling sweep) and the same trips at ss_cold and ff_hot to within one 0.25 C step. Coarser steps than that stopped at ff_hot before, and a 30 us fallback left its point unsettled, so the next points fell back as well. The trip bench is a command bench now (``scripts/trip_bench.py``) that runs the four settings' sweeps side by side and stops each falling sweep 20 C below its own trip, beyond the largest hysteresis the specification allows, instead of 55 C below the setting, where the 60 C sweep fell back once more near 15 C. The ramp, brown-out and start-up benches take ngspice's default transient tolerance (``benches/transient_options.inc``): a 10 ns VDD dip to 0 V at -40 C asserted DISABLE after 2.0929 us against 2.0928 us with the DC benches' 1e-4, with 60 % of the time points.
+The fallback now runs in 300 ns steps, which took half the time with the same release point at tt (60 C setting: 101 s against 214 s for the whole falling sweep) and the same trips at ss_cold and ff_hot to within one 0.25 C step. Coarser steps than that stopped at ff_hot before, and a 30 us fallback left its point unsettled, so the next points fell back as well. The trip bench is a command bench now (``scripts/trip_bench.py``) that runs the four settings' sweeps side by side and stops each falling sweep 20 C below its own trip, beyond the largest hysteresis the specification allows, instead of 55 C below the setting, where the 60 C sweep fell back once more near 15 C. The ramp and start-up benches take ngspice's default transient tolerance (``benches/transient_options.inc``): a 10 ns VDD dip to 0 V at -40 C asserted DISABLE after 2.0929 us against 2.0928 us with the DC benches' 1e-4, with 60 % of the time points. In the first CI run with these changes the brown-out bench stopped with a timestep too small at load_y in three of its four ss_cold runs at -40 C with 1e-3, so it runs with 3e-4, which ran all four with the same worst assertion (7.06 us). The start-up bench's operating point at tt and -40 C falls back on a transient, which stopped in 300 ns steps, so that bench keeps 100 ns steps.
 
 The KLU solver was tried as well. It took a fifth less time on a rising sweep with the same trip, but it called the matrix singular at a tap-select gate far below the release, and the transient fallback there stopped with a timestep too small (function bench at ss_cold, -33 C; the 60 C falling sweep at tt, 15.25 C). Sparse 1.3 stays.
 
