@@ -188,34 +188,34 @@ module tb_ortherm;
     // start cold and released
     temp = expected_release - 5.0;
     wait_release((CMP_DELAY_S + REL_TIME_S) * 1e6 + 20.0, released);
-    if (!released) begin
+    if (!released)
       check({name, " start"}, 0, $sformatf("DISABLE still asserted at %.2f C", temp));
-      return;
-    end
 
     // rising ramp
-    ramp_until(expected_trip - 2.0, expected_trip + 2.0, 1'b1, edge_ns, seen);
-    if (!seen) begin
-      check({name, " trip"}, 0, $sformatf("no trip up to %.2f C, expected %.3f C", temp, expected_trip));
-      return;
+    seen = 0;
+    if (released) begin
+      ramp_until(expected_trip - 2.0, expected_trip + 2.0, 1'b1, edge_ns, seen);
+      if (seen) begin
+        trip_c = temperature_at(edge_ns - CMP_DELAY_S * 1e9);
+        check({name, " trip"}, $abs(trip_c - expected_trip) <= TRIP_TOLERANCE_C,
+              $sformatf("%.3f C, expected %.3f C +- %.2f C", trip_c, expected_trip, TRIP_TOLERANCE_C));
+      end else
+        check({name, " trip"}, 0, $sformatf("no trip up to %.2f C, expected %.3f C", temp, expected_trip));
     end
-    trip_c = temperature_at(edge_ns - CMP_DELAY_S * 1e9);
-    check({name, " trip"}, $abs(trip_c - expected_trip) <= TRIP_TOLERANCE_C,
-          $sformatf("%.3f C, expected %.3f C +- %.2f C", trip_c, expected_trip, TRIP_TOLERANCE_C));
-    if (!with_release) return;
 
     // falling ramp, past the release filter's wait
-    ramp_until(trip_c, expected_release - 3.0 - (CMP_DELAY_S + REL_TIME_S) * 1e9 / STEP_NS * STEP_C,
-               1'b0, edge_ns, seen);
-    if (!seen) begin
-      check({name, " release"}, 0, $sformatf("no release down to %.2f C, expected %.3f C", temp, expected_release));
-      return;
+    if (seen && with_release) begin
+      ramp_until(trip_c, expected_release - 3.0 - (CMP_DELAY_S + REL_TIME_S) * 1e9 / STEP_NS * STEP_C,
+                 1'b0, edge_ns, seen);
+      if (seen) begin
+        release_c = temperature_at(edge_ns - (CMP_DELAY_S + REL_TIME_S) * 1e9);
+        check({name, " release"}, $abs(release_c - expected_release) <= TRIP_TOLERANCE_C,
+              $sformatf("%.3f C, expected %.3f C +- %.2f C", release_c, expected_release, TRIP_TOLERANCE_C));
+        check({name, " hysteresis"}, trip_c - release_c > 0.0,
+              $sformatf("%.3f C, limit > 0 C", trip_c - release_c));
+      end else
+        check({name, " release"}, 0, $sformatf("no release down to %.2f C, expected %.3f C", temp, expected_release));
     end
-    release_c = temperature_at(edge_ns - (CMP_DELAY_S + REL_TIME_S) * 1e9);
-    check({name, " release"}, $abs(release_c - expected_release) <= TRIP_TOLERANCE_C,
-          $sformatf("%.3f C, expected %.3f C +- %.2f C", release_c, expected_release, TRIP_TOLERANCE_C));
-    check({name, " hysteresis"}, trip_c - release_c > 0.0,
-          $sformatf("%.3f C, limit > 0 C", trip_c - release_c));
   endtask
 
   // Dip one supply while running cold, and time DISABLE against the reference monitors.
