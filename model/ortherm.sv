@@ -12,14 +12,16 @@ module ortherm (
   input  logic     TRIM2,
   input  logic     TRIM1,
   input  logic     TRIM0,
-  output logic     DISABLE = 1'b0
+  output logic     DISABLE = 1'b1
 );
 
   `include "ortherm_params.svh"
 
   // Every state starts in its powered-down value, so that DISABLE is known
-  // from time 0 whatever the inputs are. The logic pins count as high only
-  // at exactly 1, so x or z on a pin never reaches DISABLE.
+  // from time 0 whatever the inputs are. DISABLE itself starts asserted and
+  // settles within time step 0, so no sample at time 0 reads a release. The
+  // logic pins count as high only at exactly 1, so x or z on a pin never
+  // reaches DISABLE.
   logic hot = 1'b0;
   logic reading = 1'b0;
   logic vdd_above_rise = 1'b0, vdd_below_fall = 1'b1, vdd_good = 1'b0, vdd_ok = 1'b0;
