@@ -112,3 +112,11 @@ def test_best_single_code_balances_the_settings():
     code, residuals = records.best_single_code(trips)
     assert code == 2
     assert residuals == pytest.approx({60: 0.0, 80: -1.0, 100: -1.0, 120: -1.0})
+
+
+def test_trimmed_errors_span_settings_and_supplies():
+    print("trips 7 C low at code 0 with 3 C steps, -2 C/V of supply")
+    code, low, high = records.trimmed_errors(made_up(shift=-7.0))
+    assert code == 2
+    assert low == pytest.approx(-1.0 - 0.24)
+    assert high == pytest.approx(-1.0 + 0.24)

@@ -92,6 +92,13 @@ def best_single_code(trips):
     return code, {setting: trip(trips, setting, code) - setting for setting in SETTINGS}
 
 
+def trimmed_errors(trips):
+    """Errors over every setting and supply at the best single code, lowest and highest."""
+    code, _ = best_single_code(trips)
+    errors = [trip(trips, setting, code, supply) - setting for setting in SETTINGS for supply in SUPPLIES]
+    return code, min(errors), max(errors)
+
+
 def run_corner(corner, folder, build):
     """Compile and run the sweep on one corner's parameters; return its output."""
     params = os.path.join(folder, "ortherm_params.svh")
@@ -120,8 +127,23 @@ def trip_table(corner, trips, source):
             values = [trip(trips, setting, code, supply) for supply in SUPPLIES]
             errors = [value - setting for value in values]
             slope = trips[(setting, code, NOMINAL)][1]
+            outside = " outside -40 to 125 C" if min(values) < -40 or max(values) > 125 else ""
             lines.append(f"{setting:7d} {code:+5d}   " + "".join(f"{value:8.2f}" for value in values)
-                         + "   " + "".join(f"{error:+8.2f}" for error in errors) + f"   {slope:8.3f}")
+                         + "   " + "".join(f"{error:+8.2f}" for error in errors) + f"   {slope:8.3f}{outside}")
+    return lines
+
+
+def summary(by_corner):
+    lines = []
+    for corner, trips in by_corner.items():
+        untrimmed = ", ".join(f"{trip(trips, setting):.2f}" for setting in SETTINGS)
+        steps = [trip(trips, 100, code) - trip(trips, 100, code - 1) for code in CODES[1:]]
+        code, low, high = trimmed_errors(trips)
+        lines += [f"{corner}: trips at code 0 and 1.2 V {untrimmed} C",
+                  f"{corner}: steps at the 100 C setting {min(steps):.2f} to {max(steps):.2f} C, "
+                  f"span {trip(trips, 100, CODES[-1]) - trip(trips, 100, CODES[0]):.2f} C",
+                  f"{corner}: best single code {code:+d}, errors {low:+.2f} to {high:+.2f} C "
+                  "over the four settings and 1.08 to 1.32 V"]
     return lines
 
 
@@ -179,10 +201,10 @@ def main():
         print(f"  {len(by_corner[corner])} trips", flush=True)
 
     budget, complete = budget_table(by_corner)
-    report = ["Error budget at each setting, C"] + budget + [""] + report
+    report = summary(by_corner) + ["", "Error budget at each setting, C"] + budget + [""] + report
     with open(args.out, "w") as handle:
         handle.write("\n".join(report))
-    print("\n".join(budget))
+    print("\n".join(summary(by_corner) + budget))
     print(f"wrote {args.out}")
     return 0 if complete or args.partial else 1
 
