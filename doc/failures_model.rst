@@ -15,3 +15,8 @@ Icarus 12 refuses return in a task
 ----------------------------------
 
 The machine has Icarus 12 in ``/usr/bin`` beside Icarus 13 in ``/usr/local/bin``. With ``/usr/bin`` first on PATH the testbench did not compile ("Cannot return from tasks"). The tasks now end by structured conditions, and the testbench and its pytest pass under both versions.
+
+Trips read one step below their crossing with the fitted delay
+--------------------------------------------------------------
+
+With the fitted parameters at tt the testbench put the 80 C trip at 80.096 C against an expected crossing of 80.106 C, one 0.01 C step below the first step that can read hot. The fitted comparator delay (4.154110418 us) is not a whole number of picoseconds, so the model's delay is rounded to 4154.110 ns and the edge less the exact delay fell 0.4 ps before the step that caused it, which the floor then put in the step before. The testbench now rounds the decision time to the nearest step, as the records' sweep already did, and every trip lies 0 to 0.01 C above its crossing (``vvp build/model/tb_ortherm`` built with ``-I`` on the fitted tt file).

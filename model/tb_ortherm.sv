@@ -122,8 +122,11 @@ module tb_ortherm;
   // temperature ramp
   real ramp_start_ns, ramp_from_c, ramp_direction;
 
-  function automatic real temperature_at(input real time_ns);
-    return ramp_from_c + ramp_direction * STEP_C * $floor((time_ns - ramp_start_ns) / STEP_NS + 1e-6);
+  // Round to the nearest step, because the comparator decides only at a step
+  // and the model rounds each delay to 1 ps, so an edge less the delay can
+  // land just before the step that caused it.
+  function automatic real step_temperature(input real decision_ns);
+    return ramp_from_c + ramp_direction * STEP_C * $floor((decision_ns - ramp_start_ns) / STEP_NS + 0.5);
   endfunction
 
   // Ramp the die by STEP_C every STEP_NS until DISABLE reaches level, and
@@ -196,7 +199,7 @@ module tb_ortherm;
     if (released) begin
       ramp_until(expected_trip - 2.0, expected_trip + 2.0, 1'b1, edge_ns, seen);
       if (seen) begin
-        trip_c = temperature_at(edge_ns - CMP_DELAY_S * 1e9);
+        trip_c = step_temperature(edge_ns - CMP_DELAY_S * 1e9);
         check({name, " trip"}, $abs(trip_c - expected_trip) <= TRIP_TOLERANCE_C,
               $sformatf("%.3f C, expected %.3f C +- %.2f C", trip_c, expected_trip, TRIP_TOLERANCE_C));
       end else
@@ -208,7 +211,7 @@ module tb_ortherm;
       ramp_until(trip_c, expected_release - 3.0 - (CMP_DELAY_S + REL_TIME_S) * 1e9 / STEP_NS * STEP_C,
                  1'b0, edge_ns, seen);
       if (seen) begin
-        release_c = temperature_at(edge_ns - (CMP_DELAY_S + REL_TIME_S) * 1e9);
+        release_c = step_temperature(edge_ns - (CMP_DELAY_S + REL_TIME_S) * 1e9);
         check({name, " release"}, $abs(release_c - expected_release) <= TRIP_TOLERANCE_C,
               $sformatf("%.3f C, expected %.3f C +- %.2f C", release_c, expected_release, TRIP_TOLERANCE_C));
         check({name, " hysteresis"}, trip_c - release_c > 0.0,
