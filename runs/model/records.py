@@ -139,11 +139,15 @@ def summary(by_corner):
         untrimmed = ", ".join(f"{trip(trips, setting):.2f}" for setting in SETTINGS)
         steps = [trip(trips, 100, code) - trip(trips, 100, code - 1) for code in CODES[1:]]
         code, low, high = trimmed_errors(trips)
+        changes = {setting: supply_change({corner: trips}, setting) for setting in SETTINGS}
+        worst = max(SETTINGS, key=lambda setting: abs(changes[setting][0]))
         lines += [f"{corner}: trips at code 0 and 1.2 V {untrimmed} C",
                   f"{corner}: steps at the 100 C setting {min(steps):.2f} to {max(steps):.2f} C, "
                   f"span {trip(trips, 100, CODES[-1]) - trip(trips, 100, CODES[0]):.2f} C",
                   f"{corner}: best single code {code:+d}, errors {low:+.2f} to {high:+.2f} C "
-                  "over the four settings and 1.08 to 1.32 V"]
+                  "over the four settings and 1.08 to 1.32 V",
+                  f"{corner}: trip change from 1.08 to 1.32 V {changes[worst][0]:+.2f} C at worst "
+                  f"({worst} C setting, code {changes[worst][2]:+d})"]
     return lines
 
 
