@@ -18,8 +18,8 @@ module ortherm (
   `include "ortherm_params.svh"
 
   // Every state starts in its powered-down value, so that DISABLE is known
-  // from time 0 whatever the inputs are. DISABLE itself starts asserted and
-  // settles within time step 0, so no sample at time 0 reads a release. The
+  // from time 0 whatever the inputs are. DISABLE itself starts asserted, so
+  // that a sample taken early in time step 0 never reads a false release. The
   // logic pins count as high only at exactly 1, so x or z on a pin never
   // reaches DISABLE.
   logic hot = 1'b0;
