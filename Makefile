@@ -10,7 +10,7 @@ BENCH ?= function
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 DRAWN := $(basename $(notdir $(filter-out layout/kit.py layout/rules.py,$(wildcard layout/*.py))))
 
-.PHONY: typical test unit signoff bench help layout rules extract nodeset datasheet
+.PHONY: typical test unit signoff bench help layout rules extract nodeset datasheet testbench
 
 help:
 	@echo "make typical                    whole circuit at tt: trip points, hysteresis, power"
@@ -19,6 +19,7 @@ help:
 	@echo "make rules                      LU.b and wide-metal spacing on every drawn cell"
 	@echo "make nodeset                    solve the benches' starting states again, after any netlist change"
 	@echo "make unit                       tests of the measurement scripts"
+	@echo "make testbench                  the real-number model's self-checking testbench at tt"
 	@echo "make test                       unit tests, then signoff run on every configuration"
 	@echo "make datasheet                  the datasheet's table and plots from the last signoff run"
 
@@ -57,12 +58,18 @@ signoff: layout
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
 
-test: unit rules signoff
+# real-number model at tt, self-checking
+testbench:
+	@mkdir -p build/model
+	iverilog -g2012 -I model/tt -o build/model/tb_ortherm model/tb_ortherm.sv model/ortherm.sv
+	vvp build/model/tb_ortherm
 
-%:
-	@echo "unknown target '$@'; run 'make help' for the targets"; exit 2
+test: unit testbench rules signoff
 
 # datasheet table and plots, from build/signoff/ortherm/spec and runs/datasheet
 datasheet:
 	$(PYTHON) scripts/datasheet_tables.py
 	$(PYTHON) scripts/datasheet_plots.py
+
+%:
+	@echo "unknown target '$@'; run 'make help' for the targets"; exit 2

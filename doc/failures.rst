@@ -238,3 +238,23 @@ Trim range misses the 100 C setting at the slow and fast corners
 The datasheet's sweep of every trim code at the 100 C setting and 1.2 V (``runs/datasheet``, ``trip_by_code.csv``) shows that no code brings the trip within 4 C of 100 C at ss_cold or ff_hot. At ss_cold the trip runs from 116.875 C at code -8 to 158.125 C at code +7, and at ff_hot from 44.625 C to 88.375 C. The trim span is 41.25 and 43.75 C, close to the 44.75 C at tt, so the steps are not at fault. The untrimmed trip moves by about +40 and -32 C at these corners, which is the CTAT shift of the thin-oxide NMOS that ``doc/failures.rst`` explains, and that is beyond the -24 to +21 C of trim. Nothing is changed here, and trimmed_trip stays open in ``signoff/pending``.
 
 A side effect limits the datasheet's supply-current plot. At ff_hot the highest setting with code +7 trips between 105 and 110 C in this 5 C sweep (107.1 C in the ramp120 bench), so the cold state, and with it the plotted current, ends at 105 C there (``supply_current.csv``).
+
+Power-up checks saw releases that the model never made
+------------------------------------------------------
+
+The first run of ``model/tb_ortherm.sv`` on the stand-in parameters failed all four power-up checks: the cold cases reported a first release 55 and 145 us early, and the hot cases a release on a hot die. The testbench's level-shifter watch woke on the change of VDDIO through 1.0 V and read DISABLE before the model's level shifter had followed VDDIO in the same time step, so it took the old 0 for a release. The watch now waits 1 ps before it reads DISABLE, and all four checks pass with the first release at the expected time to within 1 ns (``iverilog -g2012 -I <params> -o build/model/tb_ortherm model/tb_ortherm.sv model/ortherm.sv && vvp build/model/tb_ortherm``).
+
+Real inputs set at time 0 raise no event in Icarus
+--------------------------------------------------
+
+In a trial before the model was written, a testbench variable declared as ``real a = 1.2`` and wired to a real input port never woke an ``always @(A)`` block in the module, so a monitor written that way would miss a supply that starts at its nominal value and hold DISABLE in its power-up state. The model therefore computes every threshold flag in ``always_comb``, which Icarus runs once at time 0 after every other process has started to wait, and the real quantities with continuous assignments. The stateful blocks wait only on those flags.
+
+Icarus 12 refuses return in a task
+----------------------------------
+
+The machine has Icarus 12 in ``/usr/bin`` beside Icarus 13 in ``/usr/local/bin``. With ``/usr/bin`` first on PATH the testbench did not compile ("Cannot return from tasks"). The tasks now end by structured conditions, and the testbench and its pytest pass under both versions.
+
+Trips read one step below their crossing with the fitted delay
+--------------------------------------------------------------
+
+With the fitted parameters at tt the testbench put the 80 C trip at 80.096 C against an expected crossing of 80.106 C, one 0.01 C step below the first step that can read hot. The fitted comparator delay (4.154110418 us) is not a whole number of picoseconds, so the model's delay is rounded to 4154.110 ns and the edge less the exact delay fell 0.4 ps before the step that caused it, which the floor then put in the step before. The testbench now rounds the decision time to the nearest step, as the records' sweep already did, and every trip lies 0 to 0.01 C above its crossing (``vvp build/model/tb_ortherm`` built with ``-I`` on the fitted tt file).
