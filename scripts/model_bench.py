@@ -30,10 +30,18 @@ REACH_STEP_C = 5
 # Only the taps near each sweep's crossing are fitted, because the model's
 # quadratic string voltage cannot follow the leakage at the hot end.
 FIT_WINDOW_C = 10
+TRIP_MARGIN_C = 10
+# Sweeps that cross above this are left out of the tap fit: the die never runs
+# there, and the hot end's leakage bends the string voltage away from its
+# quadratic.
+FIT_HIGHEST_C = 150
 OVERDRIVE_V = 5e-3
 CURRENT_TEMPS = (-40, 27, 125)
 HOT_OFFSET = 100.0
 CURRENT_REFERENCE = 27.0
+# The currents are fitted over the operating range only: at ff the leakage
+# above 125 C bends the logarithm of the current far from its quadratic.
+CURRENT_HIGHEST_C = 125
 NGSPICE_RUNS = 12
 PROBE_RUNS = 1
 
@@ -730,12 +738,17 @@ def timing_figures(trace, vdd_rise, vdd_fall, vddio_fall):
     return start, release, io_assert - io_cross, vdd_assert - vdd_cross
 
 
-def whole_trips(folder, vddio):
-    """Rising trip of the whole circuit at 1.2 V and code 0 for every setting."""
+def whole_trips(folder, vddio, core_crossings):
+    """Rising trip of the whole circuit at 1.2 V and code 0 for every setting.
+
+    Each sweep ends TRIP_MARGIN_C above the core's own crossing, and never
+    beyond the trip bench's window.
+    """
     trips = {}
     for setting in SETTINGS:
-        progress(f"whole circuit: {setting} C setting, rising sweep")
-        trips[setting] = sweep(folder, f"whole_{setting}", NOMINAL_VDD, vddio, setting, 0, START_C, setting + 45,
+        stop = min(setting + 45, math.ceil(core_crossings[setting] + TRIP_MARGIN_C))
+        progress(f"whole circuit: {setting} C setting, rising sweep to {stop} C")
+        trips[setting] = sweep(folder, f"whole_{setting}", NOMINAL_VDD, vddio, setting, 0, START_C, stop,
                                STEP_SWEEP_C)
         progress(f"whole circuit: {setting} C setting trips at {trips[setting]:.2f} C")
     return trips
@@ -759,8 +772,11 @@ def fit_core(sweeps, base):
         if not found:
             raise MeasureError(f"core: TAP never passes CTAT at the {key[2]} C setting, code {key[1]}, h = {key[3]}")
         crossing_c[key] = found[0]
-    low = max(CORE_START_C, min(crossing_c.values()) - FIT_WINDOW_C)
-    high = min(CORE_STOP_C, max(crossing_c.values()) + FIT_WINDOW_C)
+    fitted = [key for key in crossing_c if crossing_c[key] <= FIT_HIGHEST_C]
+    if not all((NOMINAL_VDD, 0, 100, hot) in fitted for hot in (0, 1)):
+        raise MeasureError(f"core: the 100 C setting crosses above {FIT_HIGHEST_C} C at code 0")
+    low = max(CORE_START_C, min(crossing_c[key] for key in fitted) - FIT_WINDOW_C)
+    high = min(CORE_STOP_C, max(crossing_c[key] for key in fitted) + FIT_WINDOW_C)
     figures.update(fit_low_c=low, fit_high_c=high)
 
     # string voltage per um across XRB at code -8
@@ -775,7 +791,7 @@ def fit_core(sweeps, base):
     # of every code stay right.
     points = []
     for (supply, code, setting, hot), data in sweeps.items():
-        if supply != NOMINAL_VDD:
+        if (supply, code, setting, hot) not in fitted:
             continue
         ctat_zero = sweeps[(supply, 0, setting, hot)]["ctat"]
         middle = crossing_c[(supply, code, setting, hot)]
@@ -799,7 +815,8 @@ def fit_core(sweeps, base):
     # model crossings against the core's
     parameters["CMP_OFFSET_V"], parameters["DIFF_PER_VDD"] = 0.0, 0.0
     errors = {key: model_crossing(parameters, key[2], key[1], key[3]) - crossing_c[key] for key in crossing_c}
-    figures["core_crossing_error_c"] = max(errors.values(), key=abs)
+    figures["core_crossing_error_c"] = max((errors[key] for key in fitted), key=abs)
+    figures["fitted_sweeps"] = len(fitted)
     for setting in SETTINGS:
         figures[f"core_crossing{setting}_error_c"] = errors[(NOMINAL_VDD, 0, setting, 0)]
     return parameters, crossing_c, figures
@@ -842,11 +859,12 @@ def fit_parameters(folder, vdd, vddio, temperature):
         for point in CURRENT_TEMPS:
             report(f"{block}_{pin}_{point if point >= 0 else 'm' + str(-point)}c_na",
                    interpolate(temps, values, point) * 1e9)
+    inside = [index for index, t in enumerate(temps) if t <= CURRENT_HIGHEST_C]
     for pin, prefix in (("vdd", "IVDD"), ("vddio", "IVDDIO")):
-        coefficients = fit_current(temps, totals[pin])
+        points = [(temps[i], totals[pin][i]) for i in inside]
+        coefficients = fit_current([t for t, _ in points], [i for _, i in points])
         parameters.update({f"{prefix}_L{k}": value for k, value in enumerate(coefficients)})
-        errors = [abs(math.exp(polynomial(coefficients, t - CURRENT_REFERENCE)) / i - 1)
-                  for t, i in zip(temps, totals[pin])]
+        errors = [abs(math.exp(polynomial(coefficients, t - CURRENT_REFERENCE)) / i - 1) for t, i in points]
         report(f"{pin}_current_27c_na", interpolate(temps, totals[pin], 27) * 1e9)
         report(f"{pin}_current_fit_pct", max(errors) * 100)
 
@@ -863,15 +881,17 @@ def fit_parameters(folder, vdd, vddio, temperature):
     # timing
     progress("timing: power-up, release and supply dips")
     start, release, detect_vddio, detect_vdd = timing_run(folder, vdd, vddio, vdd_rise, vdd_fall, vddio_fall)
+    # A fast fall can trip a monitor above its slow-ramp threshold, so one
+    # detection time may be negative; the model takes the longer of the two.
     parameters.update(START_TIME_S=start, REL_TIME_S=release, DETECT_TIME_S=max(detect_vdd, detect_vddio))
-    if min(start, release, detect_vdd, detect_vddio) <= 0:
+    if min(start, release, parameters["DETECT_TIME_S"]) <= 0:
         raise MeasureError(f"a time is not positive: start {start:g}, release {release:g}, "
                            f"detection {detect_vdd:g} and {detect_vddio:g} s")
     report("start_us", start * 1e6)
     report("release_us", release * 1e6)
     report("detect_vdd_us", detect_vdd * 1e6)
     report("detect_vddio_us", detect_vddio * 1e6)
-    return parameters
+    return parameters, {setting: crossing_c[(NOMINAL_VDD, 0, setting, 0)] for setting in SETTINGS}
 
 
 def main():
@@ -889,7 +909,7 @@ def main():
     write_spiceinit(folder)
 
     # fit
-    parameters = fit_parameters(folder, vdd, vddio, temperature)
+    parameters, core_crossings = fit_parameters(folder, vdd, vddio, temperature)
     source = (f"Generated by scripts/model_bench.py from block simulations of circuit/*.sp, drawn core extracted, "
               f"at corner {corner} ({vdd:g} V, {vddio:g} V, {temperature:g} C)")
     path = os.path.join(folder, "ortherm_params.svh")
@@ -910,9 +930,11 @@ def main():
     for setting in SETTINGS:
         progress(f"model: {setting} C setting trips at {probe[('trip', setting)]:.2f} C, "
                  f"releases at {probe[('release', setting)]:.2f} C")
+        if not probe[("release", setting)] < probe[("trip", setting)]:
+            raise MeasureError(f"model: the {setting} C setting releases at or above its trip")
 
     # transistors
-    trips = whole_trips(folder, vddio)
+    trips = whole_trips(folder, vddio, core_crossings)
     report("model_trip100_c", probe[("trip", 100)])
     report("transistor_trip100_c", trips[100])
     report("hysteresis_c", probe[("trip", 100)] - probe[("release", 100)])

@@ -367,3 +367,49 @@ def test_probe_without_model_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "MODEL", str(tmp_path / "none.sv"))
     with pytest.raises(MeasureError, match="no model"):
         bench.run_probe(str(tmp_path), str(tmp_path), 3.3)
+
+
+# whole core fit
+
+def synthetic_sweeps(parameters, base=661.53):
+    """Core sweeps of a circuit that follows the model's equations exactly."""
+    temperatures = [bench.CORE_START_C + bench.CORE_STEP_C * index for index in range(87)]
+    sweeps = {}
+    for code in bench.CODES:
+        for hot in (0, 1):
+            for setting in bench.SETTINGS:
+                data = {"x": temperatures, "tap": [], "ctat": [], "t8": [], "tap120": []}
+                for t in temperatures:
+                    data["tap"].append(bench.tap_voltage(parameters, t, setting, code, hot))
+                    data["ctat"].append(bench.ctat_voltage(parameters, t))
+                    data["t8"].append(0.05)
+                    data["tap120"].append(0.05 + bench.string_voltage(parameters, t) * base)
+                sweeps[(bench.NOMINAL_VDD, code, setting, hot)] = data
+    return sweeps
+
+
+def test_core_fit_recovers_a_model_circuit():
+    parameters, crossing, figures = bench.fit_core(synthetic_sweeps(KNOWN), 661.53)
+    for name in ("LEN_60", "LEN_100", "LEN_TRIM", "LEN_HYS", "PROP_TRIM", "PTAT_V0", "CTAT_V1"):
+        assert parameters[name] == pytest.approx(KNOWN[name], rel=1e-3), name
+    assert figures["tap_fit_mv"] < 0.01
+    assert abs(figures["core_crossing_error_c"]) < 0.02
+    model = dict(KNOWN, CMP_OFFSET_V=0.0, DIFF_PER_VDD=0.0)
+    assert crossing[(bench.NOMINAL_VDD, 0, 100, 0)] == pytest.approx(bench.model_crossing(model, 100, 0, 0),
+                                                                       abs=0.02)
+
+
+def test_core_fit_leaves_out_the_hottest_crossings():
+    hot_string = dict(KNOWN, PTAT_V0=0.7 * KNOWN["PTAT_V0"])
+    _, crossing, figures = bench.fit_core(synthetic_sweeps(hot_string), 661.53)
+    hottest = sum(1 for value in crossing.values() if value > bench.FIT_HIGHEST_C)
+    assert hottest > 0
+    assert figures["fitted_sweeps"] == len(crossing) - hottest
+
+
+def test_core_fit_refuses_a_sweep_without_crossing():
+    sweeps = synthetic_sweeps(KNOWN)
+    data = sweeps[(bench.NOMINAL_VDD, 0, 80, 0)]
+    data["tap"] = [value - 1.0 for value in data["tap"]]
+    with pytest.raises(MeasureError, match="never passes CTAT at the 80 C setting"):
+        bench.fit_core(sweeps, 661.53)
