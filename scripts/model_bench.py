@@ -37,13 +37,13 @@ TRIP_MARGIN_C = 10
 FIT_HIGHEST_C = 150
 OVERDRIVE_V = 5e-3
 CURRENT_TEMPS = (-40, 27, 125)
-HOT_OFFSET = 100.0
+ORIGIN_C = 100.0
 CURRENT_REFERENCE = 27.0
 # The currents are fitted over the operating range only: at ff the leakage
 # above 125 C bends the logarithm of the current far from its quadratic.
 CURRENT_HIGHEST_C = 125
-NGSPICE_RUNS = 12
-PROBE_RUNS = 1
+# a stalled simulator fails the bench instead of holding it to signoff's limit
+RUN_LIMIT_S = 900
 
 PARAMETERS = ("PTAT_V0 PTAT_V1 PTAT_V2 LEN_60 LEN_80 LEN_100 LEN_120 LEN_TRIM LEN_HYS PROP_TRIM "
               "CTAT_V0 CTAT_V1 CTAT_V2 CTAT_V3 DIFF_PER_VDD CMP_OFFSET_V CMP_DELAY_S VDD_RISE_V VDD_FALL_V "
@@ -145,7 +145,7 @@ def golden_minimum(function, low, high, iterations=80):
 # model equations
 
 def string_voltage(parameters, temperature):
-    x = temperature - HOT_OFFSET
+    x = temperature - ORIGIN_C
     return parameters["PTAT_V0"] + parameters["PTAT_V1"] * x + parameters["PTAT_V2"] * x * x
 
 
@@ -155,7 +155,7 @@ def tap_voltage(parameters, temperature, setting, code, hot):
 
 
 def ctat_voltage(parameters, temperature):
-    x = temperature - HOT_OFFSET
+    x = temperature - ORIGIN_C
     return (parameters["CTAT_V0"] + parameters["CTAT_V1"] * x + parameters["CTAT_V2"] * x * x
             + parameters["CTAT_V3"] * x * x * x)
 
@@ -169,12 +169,12 @@ def difference_voltage(parameters, temperature, setting, code, hot, vdd=NOMINAL_
 
 def fit_string(temperatures, per_um):
     """PTAT_V0..V2 from the string voltage per um against temperature."""
-    coefficients = fit_polynomial([t - HOT_OFFSET for t in temperatures], per_um, 2)
+    coefficients = fit_polynomial([t - ORIGIN_C for t in temperatures], per_um, 2)
     return dict(zip(("PTAT_V0", "PTAT_V1", "PTAT_V2"), coefficients))
 
 
 def fit_ctat(temperatures, voltages):
-    coefficients = fit_polynomial([t - HOT_OFFSET for t in temperatures], voltages, 3)
+    coefficients = fit_polynomial([t - ORIGIN_C for t in temperatures], voltages, 3)
     return dict(zip(("CTAT_V0", "CTAT_V1", "CTAT_V2", "CTAT_V3"), coefficients))
 
 
@@ -226,7 +226,7 @@ def fit_tap(points, string, rounds=20):
         for temperature, setting, code, hot, voltage in points:
             length = ((fitted[f"LEN_{setting}"] + fitted["LEN_TRIM"] * (7 - code) + fitted["LEN_HYS"] * hot)
                       / (1 + fitted["PROP_TRIM"] * (code + 8)))
-            x = (temperature - HOT_OFFSET) / 100
+            x = (temperature - ORIGIN_C) / 100
             rows.append([length, length * x, length * x * x])
             targets.append(voltage)
         solution = solve_least_squares(rows, targets)
@@ -317,7 +317,11 @@ def run_deck(folder, name, text):
     with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
         handle.write(text)
     with open(os.path.join(folder, f"{name}.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        try:
+            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, timeout=RUN_LIMIT_S)
+        except subprocess.TimeoutExpired:
+            raise MeasureError(f"ngspice ran out of time on {name}, see {name}.log")
     if result.returncode != 0:
         raise MeasureError(f"ngspice failed on {name}, see {name}.log")
     check_log(folder, name)
@@ -545,8 +549,11 @@ def run_probe(folder, parameters_folder, vddio, model=None):
                                 cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise MeasureError("iverilog failed, see trip_probe_compile.log")
-    result = subprocess.run(["vvp", "-n", binary, f"+vddio={vddio}"], cwd=folder, capture_output=True, text=True,
-                            timeout=600)
+    try:
+        result = subprocess.run(["vvp", "-n", binary, f"+vddio={vddio}"], cwd=folder, capture_output=True,
+                                text=True, timeout=RUN_LIMIT_S)
+    except subprocess.TimeoutExpired:
+        raise MeasureError("vvp ran out of time on the trip probe")
     with open(os.path.join(folder, "trip_probe.log"), "w") as log:
         log.write(result.stdout + result.stderr)
     if result.returncode != 0:
