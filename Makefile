@@ -10,7 +10,7 @@ BENCH ?= function
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 DRAWN := $(basename $(notdir $(filter-out layout/kit.py layout/rules.py,$(wildcard layout/*.py))))
 
-.PHONY: typical test unit signoff bench help layout rules extract nodeset datasheet testbench
+.PHONY: typical test unit signoff bench help layout rules extract nodeset datasheet testbench model-params
 
 help:
 	@echo "make typical                    whole circuit at tt: trip points, hysteresis, power"
@@ -20,6 +20,7 @@ help:
 	@echo "make nodeset                    solve the benches' starting states again, after any netlist change"
 	@echo "make unit                       tests of the measurement scripts"
 	@echo "make testbench                  the real-number model's self-checking testbench at tt"
+	@echo "make model-params               fit the model's parameters at every corner into model/CORNER"
 	@echo "make test                       unit tests, then signoff run on every configuration"
 	@echo "make datasheet                  the datasheet's table and plots from the last signoff run"
 
@@ -65,6 +66,13 @@ testbench:
 	vvp build/model/tb_ortherm
 
 test: unit testbench rules signoff
+
+# the model's parameters at every corner, from the model bench's own runs
+model-params: layout
+	@set -e; for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner -j 1 --out build/model/$$corner; \
+	  mkdir -p model/$$corner; \
+	  cp build/model/$$corner/spec/model/$$corner/ortherm_params.svh model/$$corner/; done
 
 # datasheet table and plots, from build/signoff/ortherm/spec and runs/datasheet
 datasheet:

@@ -11,7 +11,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from ortherm_measure import MeasureError, crossings, read_wrdata, run_command, settle_time  # noqa: E402
-from trim_search import SETTINGS, START_C, STEP_SWEEP_C, code_bits, sweep, write_spiceinit  # noqa: E402
+from trim_search import SETTINGS, START_C, STEP_SWEEP_C, code_bits, run_parallel, sweep, write_spiceinit  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.path.join(ROOT, "model", "ortherm.sv")
@@ -30,7 +30,6 @@ REACH_STEP_C = 5
 # Only the taps near each sweep's crossing are fitted, because the model's
 # quadratic string voltage cannot follow the leakage at the hot end.
 FIT_WINDOW_C = 10
-TRIP_MARGIN_C = 10
 # Sweeps that cross above this are left out of the tap fit: the die never runs
 # there, and the hot end's leakage bends the string voltage away from its
 # quadratic.
@@ -563,25 +562,26 @@ def run_probe(folder, parameters_folder, vddio, model=None):
 
 # block benches
 
-def core_sweeps(folder, vddio):
-    """Tap and CTAT voltages against temperature for every case of the fit."""
+def core_cases():
+    """Name, VDD, code, setting and hysteresis state of every core sweep of the fit."""
     cases = [(f"core_{setting}_{code + 8}_{hot}", NOMINAL_VDD, code, setting, hot)
              for code in CODES for hot in (0, 1) for setting in SETTINGS]
     cases += [(f"core_vdd_{round(supply * 1000)}", supply, 0, 100, 0) for supply in SUPPLY_STEPS]
-    progress(f"core: {len(cases)} temperature sweeps")
-    run_deck(folder, "core", block_deck("ortherm model bench, core sweeps", "{vdd}", "{vddio}",
-                                        core_analysis(cases), vdd=NOMINAL_VDD, vddio=vddio, shifter=False))
-    sweeps = {}
-    for case in cases:
-        data = read_wrdata(os.path.join(folder, f"{case[0]}.dat"), CORE_NODES)
-        check_sweep_end(data, CORE_STOP_C, case[0])
-        sweeps[case[1:]] = data
-    return sweeps
+    return cases
+
+
+def core_sweep(folder, vddio, case):
+    """Tap and CTAT voltages against temperature for one case, in a deck of its own."""
+    name = case[0]
+    run_deck(folder, name, block_deck(f"ortherm model bench, core sweep {name}", "{vdd}", "{vddio}",
+                                      core_analysis([case]), vdd=NOMINAL_VDD, vddio=vddio, shifter=False))
+    data = read_wrdata(os.path.join(folder, f"{name}.dat"), CORE_NODES)
+    check_sweep_end(data, CORE_STOP_C, name)
+    return data
 
 
 def current_sweep(folder, vdd, vddio):
     """Supply current of every block against temperature at the corner's supplies, 100 C setting, code 0."""
-    progress("currents: one temperature sweep of every block")
     vectors = " ".join(f"i(vi_{block}_{pin})" for block, pin in SUPPLY_PINS)
     run_deck(folder, "currents", block_deck("ortherm model bench, supply currents", "{vdd}", "{vddio}",
                                             core_analysis([("currents", vdd, 0, 100, 0)], vectors),
@@ -695,8 +695,8 @@ VDD_DIP = 440e-6
 TIMING_STOP = 470e-6
 
 
-def timing_run(folder, vdd, vddio, vdd_rise, vdd_fall, vddio_fall):
-    """Start-up, release time and detection times of the blocks from the monitors to DISABLE."""
+def timing_run(folder, vdd, vddio):
+    """Power-up, release and both supply dips of the blocks from the monitors to DISABLE; the trace."""
     edge = 1e-6
     dip_vdd, dip_vddio = 0.6, 2.0
 
@@ -716,8 +716,7 @@ def timing_run(folder, vdd, vddio, vdd_rise, vdd_fall, vddio_fall):
     run_deck(folder, "timing", block_deck("ortherm model bench, power-up, release and dips", vdd_source,
                                           vddio_source, analysis, release_drive=release_drive, vdd=vdd,
                                           vddio=vddio, options=".options rshunt=1e11 abstol=1e-14"))
-    trace = read_wrdata(os.path.join(folder, "timing.dat"), ["vdd", "vddio", "disable", "vs"])
-    return timing_figures(trace, vdd_rise, vdd_fall, vddio_fall)
+    return read_wrdata(os.path.join(folder, "timing.dat"), ["vdd", "vddio", "disable", "vs"])
 
 
 def timing_figures(trace, vdd_rise, vdd_fall, vddio_fall):
@@ -745,20 +744,11 @@ def timing_figures(trace, vdd_rise, vdd_fall, vddio_fall):
     return start, release, io_assert - io_cross, vdd_assert - vdd_cross
 
 
-def whole_trips(folder, vddio, core_crossings):
-    """Rising trip of the whole circuit at 1.2 V and code 0 for every setting.
-
-    Each sweep ends TRIP_MARGIN_C above the core's own crossing, and never
-    beyond the trip bench's window.
-    """
-    trips = {}
-    for setting in SETTINGS:
-        stop = min(setting + 45, math.ceil(core_crossings[setting] + TRIP_MARGIN_C))
-        progress(f"whole circuit: {setting} C setting, rising sweep to {stop} C")
-        trips[setting] = sweep(folder, f"whole_{setting}", NOMINAL_VDD, vddio, setting, 0, START_C, stop,
-                               STEP_SWEEP_C)
-        progress(f"whole circuit: {setting} C setting trips at {trips[setting]:.2f} C")
-    return trips
+def whole_trip(folder, vddio, setting):
+    """Rising trip of the whole circuit at 1.2 V and code 0, over the trip bench's window."""
+    trip = sweep(folder, f"whole_{setting}", NOMINAL_VDD, vddio, setting, 0, START_C, setting + 45, STEP_SWEEP_C)
+    progress(f"whole circuit: {setting} C setting trips at {trip:.2f} C")
+    return trip
 
 
 # fit from the block runs
@@ -829,8 +819,33 @@ def fit_core(sweeps, base):
     return parameters, crossing_c, figures
 
 
-def fit_parameters(folder, vdd, vddio, temperature):
-    sweeps = core_sweeps(folder, vddio)
+def fit_parameters(folder, vdd, vddio, temperature, whole=True):
+    """The model's parameters and, with whole, the whole circuit's trip at every setting."""
+    # run every block simulation that needs no fitted figure side by side
+    cases = core_cases()
+    jobs = [("core", case) for case in cases] + [("currents", None), ("monitors", None), ("timing", None)]
+    if whole:
+        jobs += [("whole", setting) for setting in SETTINGS]
+    progress(f"{len(cases)} core sweeps, the current sweep, the monitor ramps, the timing run"
+             + (" and four whole-circuit sweeps" if whole else "") + ", side by side")
+
+    def run(job):
+        kind, item = job
+        if kind == "core":
+            return core_sweep(folder, vddio, item)
+        if kind == "currents":
+            return current_sweep(folder, vdd, vddio)
+        if kind == "monitors":
+            return monitor_ramps(folder, vdd, vddio, temperature)
+        if kind == "timing":
+            return timing_run(folder, vdd, vddio)
+        return whole_trip(folder, vddio, item)
+
+    results = run_parallel(run, jobs)
+    sweeps = {case[1:]: data for case, data in zip(cases, results)}
+    currents, thresholds, timing = results[len(cases):len(cases) + 3]
+    trips = dict(zip(SETTINGS, results[len(cases) + 3:])) if whole else None
+
     parameters, crossing_c, figures = fit_core(sweeps, netlist_length(os.environ["SIGNOFF_NETLIST"], "XRB"))
     for name, value in figures.items():
         report(name, value)
@@ -857,7 +872,7 @@ def fit_parameters(folder, vdd, vddio, temperature):
     report("diff_per_vdd_mv_per_v", parameters["DIFF_PER_VDD"] * 1e3)
 
     # supply currents at the corner's VDD
-    data = current_sweep(folder, vdd, vddio)
+    data = currents
     temps = data["x"]
     totals = {"vdd": [0.0] * len(temps), "vddio": [0.0] * len(temps)}
     for block, pin in SUPPLY_PINS:
@@ -876,8 +891,7 @@ def fit_parameters(folder, vdd, vddio, temperature):
         report(f"{pin}_current_fit_pct", max(errors) * 100)
 
     # monitors
-    progress("monitors: slow supply ramps")
-    vdd_rise, vdd_fall, vddio_rise, vddio_fall = monitor_ramps(folder, vdd, vddio, temperature)
+    vdd_rise, vdd_fall, vddio_rise, vddio_fall = thresholds
     if not (vdd_fall < vdd_rise and vddio_fall < vddio_rise):
         raise MeasureError(f"a monitor's falling threshold is not below its rising one: VDD {vdd_fall:.3f} / "
                            f"{vdd_rise:.3f} V, VDDIO {vddio_fall:.3f} / {vddio_rise:.3f} V")
@@ -886,8 +900,7 @@ def fit_parameters(folder, vdd, vddio, temperature):
         report(name.lower(), parameters[name])
 
     # timing
-    progress("timing: power-up, release and supply dips")
-    start, release, detect_vddio, detect_vdd = timing_run(folder, vdd, vddio, vdd_rise, vdd_fall, vddio_fall)
+    start, release, detect_vddio, detect_vdd = timing_figures(timing, vdd_rise, vdd_fall, vddio_fall)
     # A fast fall can trip a monitor above its slow-ramp threshold, so one
     # detection time may be negative; the model takes the longer of the two.
     parameters.update(START_TIME_S=start, REL_TIME_S=release, DETECT_TIME_S=max(detect_vdd, detect_vddio))
@@ -898,7 +911,7 @@ def fit_parameters(folder, vdd, vddio, temperature):
     report("release_us", release * 1e6)
     report("detect_vdd_us", detect_vdd * 1e6)
     report("detect_vddio_us", detect_vddio * 1e6)
-    return parameters, {setting: crossing_c[(NOMINAL_VDD, 0, setting, 0)] for setting in SETTINGS}
+    return parameters, trips
 
 
 def main():
@@ -916,7 +929,7 @@ def main():
     write_spiceinit(folder)
 
     # fit
-    parameters, core_crossings = fit_parameters(folder, vdd, vddio, temperature)
+    parameters, trips = fit_parameters(folder, vdd, vddio, temperature, whole=not arguments.params_only)
     source = (f"Generated by scripts/model_bench.py from block simulations of circuit/*.sp, drawn core extracted, "
               f"at corner {corner} ({vdd:g} V, {vddio:g} V, {temperature:g} C)")
     path = os.path.join(folder, "ortherm_params.svh")
@@ -941,7 +954,6 @@ def main():
             raise MeasureError(f"model: the {setting} C setting releases at or above its trip")
 
     # transistors
-    trips = whole_trips(folder, vddio, core_crossings)
     report("model_trip100_c", probe[("trip", 100)])
     report("transistor_trip100_c", trips[100])
     report("hysteresis_c", probe[("trip", 100)] - probe[("release", 100)])
