@@ -2,6 +2,8 @@
 
 ortherm is an over-temperature detector for a motor-driver chip on IHP SG13G2. It runs from the 1.2 V core supply, senses the die with MOS devices only, and asserts a fail-safe 3.3 V DISABLE line when the die passes one of four pin-selected trip points (60, 80, 100 or 120 C). A subthreshold PTAT current, set by a degenerated and cascoded sg13_lv pair, flows through a tapped rhigh string made of the same resistor as the degeneration resistor, and a two-stage comparator compares the selected tap with the Vgs of a diode-connected sg13_lv NMOS. The trim adds resistance below every tap and to the degeneration resistor, so one code moves each trip in proportion to its absolute temperature. The comparator's output opens a hysteresis segment at the bottom of the string, a release filter holds DISABLE asserted until the supplies and the core are valid, and again after either supply dips below its monitor's threshold, and an sg13_hv level shifter drives DISABLE. It is meant to draw under 1.5 uW from both supplies.
 
+The datasheet, `doc/datasheet.md`, is the user guide: the trip error budget, the trim procedure, pins, operating conditions and the electrical characteristics at every corner. `model/ortherm.sv` is a real-number SystemVerilog model of the whole IP, whose parameters are fitted at each corner from block simulations. There is no logic to synthesise, because trip and trim are pins, so the project has no OpenROAD flow.
+
 ```
               VDD                                                     VDDIO
                |                                                        |
@@ -68,14 +70,14 @@ On a 100 us VDD ramp on a 125 C die VDD_OK rises at or above the rising threshol
 
 ## Set-up and use
 
-ortherm needs the machine's tools: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk`), Python 3 with pytest, GNU make, and `signoff`, the sign-off command that judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+ortherm needs the machine's tools: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk`), Icarus Verilog (13 is on the machine's PATH), Python 3 with pytest and matplotlib, GNU make, and `signoff`, the sign-off command that judges every row of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
 ```
 make typical    # simulate the whole circuit at tt: four trip points, hysteresis, power
-make test       # the measurement tests, then signoff run on every configuration in signoff/
+make test       # the unit tests, the model's testbench, the layout rules, then signoff run on every configuration in signoff/
 ```
 
-`make bench BENCH=trip CORNER=ss_cold` runs one bench at one corner. `make layout` draws the three core cells into `build/gds` with KLayout's Python module and the kit's PCells (`$PYTHON_EXE`), `make rules` checks them for the latch-up tie distance (LU.b) and the wide-metal spacing, and `make test` runs both before the sign-off. After any change to the netlist or a drawn cell, run `make nodeset` to solve the benches' starting states again; it simulates the drawn cells as `signoff extract` writes them. `.ci/run` installs pytest and calls `make test`.
+`make bench BENCH=trip CORNER=ss_cold` runs one bench at one corner. `make layout` draws the three core cells into `build/gds` with KLayout's Python module and the kit's PCells (`$PYTHON_EXE`), `make rules` checks them for the latch-up tie distance (LU.b) and the wide-metal spacing, and `make test` runs both before the sign-off. After any change to the netlist or a drawn cell, run `make nodeset` to solve the benches' starting states again; it simulates the drawn cells as `signoff extract` writes them. `make testbench` runs the model's self-checking Icarus testbench at tt, `make model-params` fits the model's parameters at every corner into `model/CORNER/ortherm_params.svh` (generated, committed), and `make datasheet` writes the datasheet's characteristics table and plots from the last sign-off run and the records in `runs/datasheet`. `.ci/run` installs pytest and matplotlib (and Icarus Verilog where it is missing) and calls `make test`.
 
 ## Pins
 
@@ -96,6 +98,7 @@ make test       # the measurement tests, then signoff run on every configuration
 | layout/ | the klayout.db scripts of the drawn cells, their shared kit module and the tie-distance and wide-metal check |
 | benches/ | the ngspice decks that `signoff` runs, and their shared harness |
 | signoff/ | `ortherm.toml`, the locked limits, one configuration for each drawn cell, and `pending`, the list of what is not met or not built yet |
-| scripts/ | measurement and trim-search code, tested by `tests/` |
+| model/ | the real-number SystemVerilog model, its self-checking testbench, the model bench's trip probe and the fitted parameters of each corner |
+| scripts/ | measurement, trim-search, model-bench and datasheet code, tested by `tests/` |
 | runs/ | recorded characterisation runs with the commands that made them |
-| doc/ | design review, design failures and the plots of the drawn cells (`scripts/render_layout.py`) |
+| doc/ | the datasheet, design review, design failures and the plots (`scripts/datasheet_plots.py`, `scripts/render_layout.py`) |

@@ -19,6 +19,7 @@
 | supply current at 27 C, VDD / VDDIO | corner supplies, released | | 316.5 / 56.0 nA | 234.6 / 41.0 nA | 448.2 / 74.4 nA | |
 | current fit, worst error | -40 to 125 C | | 0.77 / 0.38 % | 0.28 / 0.23 % | 1.18 / 0.76 % | |
 | bench run time | one thread, CPU (wall) | 4 min aimed at | 255 s (255 s) | 326 s (333 s) | 479 s (485 s) | missed |
+| bench run time, block runs side by side | CPU (wall), commit of the parallel bench | | | | 483 s (122 s) | |
 
 The model bench fits the parameters of the real-number model (`model/ortherm.sv`) from block simulations at one corner, writes them as `ortherm_params.svh`, runs the model in Icarus with them, and compares the model's trip with the whole circuit's on transistors. Every figure above comes from one run of the bench at each corner, on the bench of commit 2c9abe8 and the model of commit d1e238b, with the three drawn cells extracted. The files `model_tt.log`, `model_ss_cold.log` and `model_ff_hot.log` hold everything each run printed, including the current of every block at -40, 27 and 125 C.
 
