@@ -16,7 +16,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from ortherm_measure import MeasureError, NoCrossing, ramp_figures, read_wrdata, run_command  # noqa: E402
-from trim_search import SETTINGS, START_C, STEP_SWEEP_C, code_bits, search_codes, sweep, write_spiceinit  # noqa: E402
+from trim_search import (SETTINGS, START_C, STEP_SWEEP_C, code_bits, run_parallel, search_codes,  # noqa: E402
+                         sweep, write_spiceinit)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DIE_C = 125.0
@@ -105,13 +106,14 @@ def main():
     print(f"trip_c = {trips[code]:.3f}")
     print(f"margin_c = {DIE_C - trips[code]:.3f}")
 
-    for ramp in RAMPS:
-        for order in ORDERS:
-            name, (false_releases, valid) = ramp_case(folder, vdd, vddio, setting, code, ramp, order)
-            print(f"{name}: {false_releases} false releases, asserted {valid:.1f} us after both supplies",
-                  file=sys.stderr)
-            print(f"false_releases = {false_releases}")
-            print(f"valid_us = {valid:.3f}")
+    # run the four ramps side by side
+    cases = [(ramp, order) for ramp in RAMPS for order in ORDERS]
+    results = run_parallel(lambda case: ramp_case(folder, vdd, vddio, setting, code, *case), cases)
+    for name, (false_releases, valid) in results:
+        print(f"{name}: {false_releases} false releases, asserted {valid:.1f} us after both supplies",
+              file=sys.stderr)
+        print(f"false_releases = {false_releases}")
+        print(f"valid_us = {valid:.3f}")
     return 0
 
 
