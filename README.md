@@ -58,15 +58,15 @@ The pair is a 3 x 3 common-centroid array with M1 at the centre, a ring of dummi
 
 ### Supply monitors
 
-DISABLE is asserted within 10 us of a fall of either supply to 0.75 V (VDD) or 2.0 V (VDDIO) and below, and is released again only through the release filter (brownout bench). The VDD monitor's thresholds in the whole circuit, on 2 ms ramps (`runs/vdd_monitor`, schematic, after the ramp-current repair), and the VDDIO monitor's (`runs/brownout`, schematic, before the M2 cascode and the split trim) are:
+DISABLE is asserted within 10 us of a fall of either supply to 0.75 V (VDD) or 2.0 V (VDDIO) and below, and is released again only through the release filter (brownout bench). The monitors' thresholds, from the model bench's block simulations of the monitors biased by the core on 0.4 ms ramps at each corner's supplies and temperature (`runs/model_bench`, drawn core extracted), are:
 
-| Condition | VDD falling / rising | VDDIO falling / rising |
+| Corner | VDD falling / rising | VDDIO falling / rising |
 |---|---|---|
-| tt, -40 / 125 C | 0.861 / 0.901, 0.929 / 0.971 V | 2.546 / 2.622, 2.535 / 2.670 V |
-| ss, 1.08 V, -40 / 125 C | 0.881 / 0.927, 0.932 / 0.976 V | 2.587 / 2.652, 2.476 / 2.594 V |
-| ff, 1.32 V, -40 / 125 C | 0.948 / 0.985, 0.983 / 1.030 V | 2.554 / 2.645, 2.740 / 2.898 V |
+| tt, 27 C | 0.877 / 0.931 V | 2.479 / 2.590 V |
+| ss_cold, -40 C | 0.870 / 0.931 V | 2.546 / 2.626 V |
+| ff_hot, 125 C | 0.970 / 1.022 V | 2.563 / 2.725 V |
 
-On a 100 us VDD ramp on a 125 C die VDD_OK rises at or above the rising threshold (1.10 V at tt, 1.15 V at ff).
+On a 100 us VDD ramp on a 125 C die VDD_OK rises at or above the rising threshold (1.10 V at tt, 1.15 V at ff, `runs/vdd_monitor`, schematic).
 
 ## Set-up and use
 
