@@ -27,7 +27,7 @@ The trim shifts every trip point together, by about 3 C a code at the 100 C sett
 2. Soak the die at 100 C until a reference sensor on the die reads 100 C within 0.5 C.
 3. Apply code +7 and wait until DISABLE is released (at most 200 us after the supplies are up, and one release time after any code change). If DISABLE stays asserted, the die's trip at +7 lies below 100 C: keep +7 and note that the part is outside the trim range.
 4. Step the code down by one, waiting 10 us after each step, until DISABLE asserts. The code that asserts it, c, has its trip within one step below 100 C, and c + 1 has its trip above 100 C.
-5. To pick the nearer of the two, soak at 101.5 C and apply c + 1 from a released state (code +7 first): if DISABLE asserts, the trip of c + 1 lies within 1.5 C above 100 C, so store c + 1, otherwise store c. If DISABLE already asserts at code -8 in step 4 at 100 C, store -8 and note that the part is outside the trim range.
+5. To pick the nearer of the two, soak at 101.5 C and apply c + 1 from a released state (code +7 first): if DISABLE asserts, the trip of c + 1 lies within 1.5 C above 100 C, so store c + 1, otherwise store c. If DISABLE is still released at code -8 in step 4, every code's trip lies above 100 C: store -8 and note that the part is outside the trim range.
 
 Note that stepping from a high code downwards keeps the detector on its cold branch, so the hysteresis never enters the reading. With the nearer code the residual error at 100 C and 1.2 V is within half a step, about 1.5 C, plus the soak's own error. The other settings and supplies add the supply and curvature terms of the budget. At tt the trim bench picked code 0 and found errors of -0.375 to +0.375 C over all four settings from 1.08 to 1.32 V. At the slow and fast corners the untrimmed trip lies further from its setting than the trim reaches, so the procedure ends at code -8 or +7 (see What is not met).
 
