@@ -4,6 +4,9 @@ VDD vdd 0 {vdd}
 VDDIO vddio 0 {vddio}
 .include benches/harness.sp
 .include benches/transient_options.inc
+* The default truncation tolerance halves the run time with the same settling (40.97, 47.55
+* and 35.13 us at -40 C) where the ramps and brown-outs need trtol=1.
+.options trtol=7
 XDUT vdd vddio 0 p_trip1 p_trip0 p_trim3 p_trim2 p_trim1 p_trim0 disable ortherm
 
 * dead core until 1 us

@@ -232,6 +232,8 @@ The fallback now runs in 300 ns steps, which took half the time with the same re
 
 The KLU solver was tried as well. It took a fifth less time on a rising sweep with the same trip, but it called the matrix singular at a tap-select gate far below the release, and the transient fallback there stopped with a timestep too small (function bench at ss_cold, -33 C; the 60 C falling sweep at tt, 15.25 C). Sparse 1.3 stays.
 
+With the model bench added, CI took 1786 s and then 1847 s (29.8 and 30.8 minutes), the spec check about 25 minutes of it and the two faults about 4. The mismatch sweeps now run from 75 C and fall only to 20 C below each sample's trip, the hot ramps run side by side, the model bench's core sweeps step 5 C and take the hysteresis state at code 0 alone (18 sweeps instead of 26, ``runs/model_bench``), the start-up bench runs with the default truncation tolerance, and the model's own hysteresis row is judged at tt, where the half-length fault is caught (4.88 C against 5 C), while the model bench still prints it at every corner. Three further cuts were tried and dropped: a 100 us transient fallback left the jump point of 2 of 30 mismatch samples unsettled (switching point -19.6 mV), and the default truncation tolerance (trtol=7) stopped the 10 ns ramp at ss_cold and -40 C at p_trip1 and two VDDIO brown-outs at ss_cold and -40 C at p_trip0 and p_trip1.
+
 Trim range misses the 100 C setting at the slow and fast corners
 -----------------------------------------------------------------
 

@@ -20,7 +20,7 @@ PROBE = os.path.join(ROOT, "model", "trip_probe.sv")
 NOMINAL_VDD = 1.2
 SUPPLY_STEPS = (1.08, 1.32)
 CODES = (-8, 0, 7)
-CORE_START_C, CORE_STOP_C, CORE_STEP_C = -40, 175, 2.5
+CORE_START_C, CORE_STOP_C, CORE_STEP_C = -40, 175, 5
 # The comparator's input sits this far below CTAT in every sweep but its own.
 # A sweep whose comparator switched on its way stopped Newton at the switching
 # point, and at -40 C the whole circuit's TAP lies about as far below CTAT, so
@@ -564,8 +564,9 @@ def run_probe(folder, parameters_folder, vddio, model=None):
 
 def core_cases():
     """Name, VDD, code, setting and hysteresis state of every core sweep of the fit."""
+    # The hysteresis segment is fitted from code 0 alone, where the comparator runs.
     cases = [(f"core_{setting}_{code + 8}_{hot}", NOMINAL_VDD, code, setting, hot)
-             for code in CODES for hot in (0, 1) for setting in SETTINGS]
+             for code in CODES for hot in ((0, 1) if code == 0 else (0,)) for setting in SETTINGS]
     cases += [(f"core_vdd_{round(supply * 1000)}", supply, 0, 100, 0) for supply in SUPPLY_STEPS]
     return cases
 

@@ -373,7 +373,8 @@ def test_probe_without_model_fails(tmp_path, monkeypatch):
 
 def synthetic_sweeps(parameters, base=661.53):
     """Core sweeps of a circuit that follows the model's equations exactly."""
-    temperatures = [bench.CORE_START_C + bench.CORE_STEP_C * index for index in range(87)]
+    count = round((bench.CORE_STOP_C - bench.CORE_START_C) / bench.CORE_STEP_C) + 1
+    temperatures = [bench.CORE_START_C + bench.CORE_STEP_C * index for index in range(count)]
     sweeps = {}
     for code in bench.CODES:
         for hot in (0, 1):

@@ -21,6 +21,8 @@
 | bench run time | one thread, CPU (wall) | 4 min aimed at | 255 s (255 s) | 326 s (333 s) | 479 s (485 s) | missed |
 | bench run time, block runs side by side | CPU (wall), commit of the parallel bench | | | | 483 s (122 s) | |
 
+The table above is from the bench as first committed. To keep CI within its time, the core sweeps now step 5 C instead of 2.5 C and take the hysteresis state at code 0 alone (18 sweeps instead of 26). One run of that bench at the three corners side by side (`signoff sim signoff/ortherm.toml model -j 3`, 3.1 minutes, 1155 s of CPU in all) gave trip_difference_c of +0.115, +0.155 and +0.205 C, hysteresis_c of 9.64, 9.57 and 9.47 C and tap_fit_mv of 2.73, 1.92 and 0.75 mV at tt, ss_cold and ff_hot. The figures of the last CI run are in the project README.
+
 The model bench fits the parameters of the real-number model (`model/ortherm.sv`) from block simulations at one corner, writes them as `ortherm_params.svh`, runs the model in Icarus with them, and compares the model's trip with the whole circuit's on transistors. Every figure above comes from one run of the bench at each corner, on the bench of commit 2c9abe8 and the model of commit d1e238b, with the three drawn cells extracted. The files `model_tt.log`, `model_ss_cold.log` and `model_ff_hot.log` hold everything each run printed, including the current of every block at -40, 27 and 125 C.
 
 ## Running it
