@@ -43,7 +43,7 @@ def number(text, where):
 # trip bench figures
 
 def read_figures(path):
-    """name = value lines of a post.log; a name printed twice keeps every value."""
+    """name = value lines of a bench's log; a name printed twice keeps every value."""
     if not os.path.isfile(path):
         raise PlotError(f"{path}: no such file")
     figures = {}
@@ -56,10 +56,10 @@ def read_figures(path):
 
 
 def read_trip_release(spec, corners=CORNERS):
-    """{corner: {setting: (trip, release)}} from trip/CORNER/post.log."""
+    """{corner: {setting: (trip, release)}} from trip/CORNER/command.log, the trip bench's printout."""
     found = {}
     for corner in corners:
-        path = os.path.join(spec, "trip", corner, "post.log")
+        path = os.path.join(spec, "trip", corner, "command.log")
         figures = read_figures(path)
         points = {}
         for setting in SETTINGS:

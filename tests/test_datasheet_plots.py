@@ -29,7 +29,7 @@ def write_spec(folder, corners=plots.CORNERS, log=None):
         path = folder / "trip" / corner
         path.mkdir(parents=True)
         shifted = {setting: (trip + 10 * offset, release + 10 * offset) for setting, (trip, release) in TRIPS.items()}
-        (path / "post.log").write_text(log if log is not None else post_log(shifted))
+        (path / "command.log").write_text(log if log is not None else post_log(shifted))
 
 
 def code_rows(corner="tt", step=3.0, base=100.5):
@@ -228,7 +228,7 @@ def test_every_plot_written(tmp_path):
         assert 1000 < len(data) <= plots.LARGEST_BYTES
 
 
-@pytest.mark.parametrize("remove", ["trip/ss_cold/post.log", "brownout/tt_dip_0_edge_1e-05_temp_-40/brownout.dat",
+@pytest.mark.parametrize("remove", ["trip/ss_cold/command.log", "brownout/tt_dip_0_edge_1e-05_temp_-40/brownout.dat",
                                     "records/supply_current.csv"])
 def test_missing_input_writes_no_plot(tmp_path, remove):
     arguments, spec, records, out = inputs(tmp_path)

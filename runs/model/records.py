@@ -15,7 +15,7 @@ SUPPLIES = (1.08, 1.2, 1.32)
 NOMINAL = 1.2
 OFFSET_SIGMA_MV = 0.52
 OFFSET_SIGMAS = 3
-MISMATCH_SIGMA_C = 1.95
+MISMATCH_SIGMA_C = 1.97
 TIMEOUT_S = 600
 
 TRIP_LINE = re.compile(r"TRIP setting=(\d+) code=(-?\d+) vdd=([\d.]+) trip=(-?[\d.]+) slope_mv_per_c=(-?[\d.]+)$")

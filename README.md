@@ -21,7 +21,7 @@ The datasheet, `doc/datasheet.md`, is the user guide: the trip error budget, the
 
 ## Results
 
-Whole circuit with the three drawn cells extracted (capacitance only) and every other block from its schematic, with junction areas and the estimated loads of the routes between blocks. Every figure comes from the last `.ci/run` on a clean clone (commit cf0c8ee), except where the run column names `runs/`. It is not a sign-off.
+Whole circuit with the three drawn cells extracted (capacitance only) and every other block from its schematic, with junction areas and the estimated loads of the routes between blocks. Every figure comes from the last `.ci/run` on a clean clone (commit 2b37914), except where the run column names `runs/`. The model rows compare the real-number model, with its parameters fitted from block simulations at that corner, with the whole circuit. It is not a sign-off.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
@@ -32,17 +32,21 @@ Whole circuit with the three drawn cells extracted (capacitance only) and every 
 | trim error, four settings, 1.08 to 1.32 V | -4 to 4 C | -0.375 to +0.375 C at code 0 | +14.9 to +18.1 C at code -8 (missed) | -13.4 to -10.6 C at code +7 (missed) | trim |
 | trip change from 1.08 to 1.32 V at the trim code | 1 C (review) | -0.5 C at every setting | | | trim |
 | trim span from code -8 to +7 at the 100 C setting, mean step | 45 C, 3 C | 44.75 C, 2.98 C (0.25 C resolution) | 41.25 C, 2.75 C | 43.75 C, 2.92 C | trim |
-| mismatch sigma of the untrimmed 100 C trip | 3 C | 1.95 C (30 samples) | | | mismatch |
+| mismatch sigma of the untrimmed 100 C trip | 3 C | 1.97 C (30 samples) | | | mismatch |
 | total power, 27 C | 1.5 uW | 0.565 uW (VDD 316 nA, VDDIO 56.0 nA) | | 1.22 uW at 125 C (stretch, 4 uW) | power |
 | false releases, -40 and 125 C, 10 ns and 100 us ramps, both orders | 0 | 0 of 8 | 0 of 8 | 0 of 8 | ramp |
 | DISABLE valid after both supplies reach their minimum | 200 us | 77.8 us | 119.1 us | 109.8 us | ramp |
 | false releases on a 125 C die, highest setting and code below 125 C | 0 | 0 of 4 (120 C, code +2, trip 124.6 C) | 0 of 4 (100 C, code -5, trip 123.9 C) | 0 of 4 (120 C, code +7, trip 107.1 C) | ramp120 |
 | brown-out: DISABLE asserted after a supply falls, worst of 4 dips | 10 us | 6.42 us | 7.06 us | 6.02 us | brownout |
 | brown-out: releases not through the release filter | 0 | 0 | 0 | 0 | brownout |
-| start-up settling, -40 and 125 C | 150 us | 40.8, 34.9 us | 47.6, 40.3 us | 35.2, 29.8 us | startup |
+| start-up settling, -40 and 125 C | 150 us | 41.0, 34.9 us | 47.6, 40.2 us | 35.1, 29.8 us | startup |
 | PTAT loop gain, peak (Tian's method at PBIAS), Newton operating point | -6 dB | -9.45 dB | -9.50 dB | -9.62 dB | stability |
+| model trip minus transistor trip, 100 C setting, 1.2 V | -1 to 1 C | +0.115 C | +0.155 C | +0.205 C | model |
+| the same at the 60, 80 and 120 C settings | | +0.455, +0.335, -0.195 C | +0.455, -0.035, +1.745 C | +0.385, +0.355, +0.395 C | model |
+| model hysteresis, 100 C setting (the project's own row, tt) | 5 to 15 C | 9.64 C | 9.57 C | 9.47 C | model |
+| model testbench, tt parameters | every check | 62 of 62 | | | `make testbench` |
 
-The untrimmed trips move by about +40 C at ss_cold and -33 C at ff_hot, beyond the 45 C trim, so trimmed_trip stays open at both corners after three recorded attempts. The open items, with the model and the datasheet still to come, are listed in `signoff/pending`; `doc/failures.rst` explains the design failures met so far and `doc/design_review.rst` the review findings. The whole `.ci/run` took 2268 s (38 minutes) on 8 cores, above the 30 minutes aimed at (`runs/bench_times.txt`).
+The untrimmed trips move by about +40 C at ss_cold and -33 C at ff_hot, beyond the 45 C trim, so trimmed_trip stays open at both corners after three recorded attempts. The model's 120 C trip at ss_cold, 158 C, lies above the range its fit covers. The open items are listed in `signoff/pending`; `doc/failures.rst` explains the design failures met so far and `doc/design_review.rst` the review findings. `make test` took 1651 s (27.5 minutes) on 8 cores in that run: 1465 s for the spec check of `signoff/ortherm.toml` and 145 s for its two faults (`runs/bench_times.txt`).
 
 ### Drawn core
 
