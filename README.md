@@ -46,7 +46,7 @@ Whole circuit with the three drawn cells extracted (capacitance only) and every 
 | model hysteresis, 100 C setting (the project's own row, tt) | 5 to 15 C | 9.64 C | 9.57 C | 9.47 C | model |
 | model testbench, tt parameters | every check | 62 of 62 | | | `make testbench` |
 
-The untrimmed trips move by about +40 C at ss_cold and -33 C at ff_hot, beyond the 45 C trim, so trimmed_trip stays open at both corners after three recorded attempts. The model's 120 C trip at ss_cold, 158 C, lies above the range its fit covers. The open items are listed in `signoff/pending`; `doc/failures.rst` explains the design failures met so far and `doc/design_review.rst` the review findings. `make test` took 1651 s (27.5 minutes) on 8 cores in that run: 1465 s for the spec check of `signoff/ortherm.toml` and 145 s for its two faults (`runs/bench_times.txt`).
+The untrimmed trips move by about +40 C at ss_cold and -33 C at ff_hot, beyond the 45 C trim, so trimmed_trip stays open at both corners after three recorded attempts. The model's 120 C trip at ss_cold, 158 C, lies above the range its fit covers. The open items are listed in `signoff/pending`; `doc/failures.rst` explains the design failures met so far and `doc/design_review.rst` the review findings. `make test` took 1651 s (27.5 minutes) on 8 cores in that run: 1465 s for the spec check of `signoff/ortherm.toml` and 145 s for its two faults. The next run, of be9f3a4 with the same benches, gave the same figures in 1917 s (32 minutes) on a machine that ran every bench 15 to 25 % slower (`runs/bench_times.txt`).
 
 ### Drawn core
 
