@@ -89,9 +89,9 @@ def best_code(trips, setting=100):
 
 # simulation
 
-def deck_text(title, vdd, vddio, setting, code, start, stop, step, output, options="", start_hot=False):
+def circuit_deck(title, vdd, vddio, setting, code, control, options=""):
+    """A deck of the whole circuit in the benches' harness at one setting and code, with its control lines."""
     trip1, trip0 = SETTINGS[setting]
-    hot = "alterparam start_hot=1\nreset\n" if start_hot else ""
     trim3, trim2, trim1, trim0 = code_bits(code)
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -107,12 +107,18 @@ VDDIO vddio 0 {{vddio}}
 XDUT vdd vddio 0 p_trip1 p_trip0 p_trim3 p_trim2 p_trim1 p_trim0 disable ortherm
 .control
 set num_threads=1
-save v(disable) v(xdut.tap) v(xdut.ctat)
-{hot}dc temp {start} {stop} {step}
-wrdata {output} v(disable) v(xdut.tap) v(xdut.ctat)
+{control}
 .endc
 .end
 """
+
+
+def deck_text(title, vdd, vddio, setting, code, start, stop, step, output, options="", start_hot=False):
+    hot = "alterparam start_hot=1\nreset\n" if start_hot else ""
+    control = f"""save v(disable) v(xdut.tap) v(xdut.ctat)
+{hot}dc temp {start} {stop} {step}
+wrdata {output} v(disable) v(xdut.tap) v(xdut.ctat)"""
+    return circuit_deck(title, vdd, vddio, setting, code, control, options)
 
 
 def write_spiceinit(folder):

@@ -10,7 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 from ortherm_measure import SWEEP, MeasureError, read_wrdata, run_command  # noqa: E402
 from trim_search import LOWEST, HIGHEST, SPAN_STOP_C, START_C, STEP_SWEEP_C, TRIM_VOLTS  # noqa: E402
-from trim_search import code_bits, sweep, write_spiceinit  # noqa: E402
+from trim_search import SETTINGS, circuit_deck, sweep, write_spiceinit  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 FALLBACK = "Transient op started"
@@ -66,27 +66,14 @@ def trim_codes(folder, corner, vddio):
 # supply current against temperature
 
 def current_deck(vdd, vddio, stop):
-    trip1, trip0 = CURRENT_TRIP
-    trim3, trim2, trim1, trim0 = code_bits(CURRENT_CODE)
-    return f"""ortherm supply current against temperature, cold state
-.include {os.environ["SIGNOFF_HEADER"]}
-.include {os.environ["SIGNOFF_NETLIST"]}
-.param vdd={vdd} vddio={vddio}
-.param trip1={trip1} trip0={trip0} trim3={trim3} trim2={trim2} trim1={trim1} trim0={trim0}
-VDD vdd 0 {{vdd}}
-VDDIO vddio 0 {{vddio}}
-.include {ROOT}/benches/harness.sp
-XDUT vdd vddio 0 p_trip1 p_trip0 p_trim3 p_trim2 p_trim1 p_trim0 disable ortherm
-.control
-set num_threads=1
-save i(vdd) i(vddio) v(disable)
+    setting = next(each for each, bits in SETTINGS.items() if bits == CURRENT_TRIP)
+    control = f"""save i(vdd) i(vddio) v(disable)
 dc temp {CURRENT_START_C} {stop} {CURRENT_STEP_C}
 let ivdd = -i(vdd)
 let ivddio = -i(vddio)
-wrdata current.dat ivdd ivddio v(disable)
-.endc
-.end
-"""
+wrdata current.dat ivdd ivddio v(disable)"""
+    return circuit_deck("ortherm supply current against temperature, cold state", vdd, vddio, setting,
+                        CURRENT_CODE, control)
 
 
 def last_cold_point(disable, vddio):
