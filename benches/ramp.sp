@@ -10,10 +10,17 @@ set num_threads=1
 save v(vdd) v(vddio) v(disable)
 
 * pick the setting from the die temperature
+* A cold die runs with the configuration's 10 TOhm shunt, not the 100 GOhm that
+* the hot edges need. The 100 GOhm on every gate moved the start-up's sense node
+* by 15 mV at ss, 1.32 V, -40 C and hid a kick that fired on every release.
+* Without it, the relative tolerance of 1e-4 carries the cold runs through
+* VDD_OK's slow rise there, where 1e-3 stopped with a timestep too small.
 if $temp < 50
   alterparam trip1=1
   alterparam trip0=1
   reset
+  option rshunt=1e13
+  option reltol=1e-4
 end
 tran 10n 600u 0 0.5u
 wrdata ramp.dat v(vdd) v(vddio) v(disable)

@@ -18,7 +18,8 @@ VDDIO vddio 0 pwl(0 0 {vddio_start} 0 {vddio_start + tr} {vddio})
 * a few nA in all, and pulls an undriven node towards ground no faster than
 * 100 us. It loads PBIAS through every gate as well and lowers the trip by
 * about 2 C against the other benches' 10 TOhm, so the hot ramp's code search
-* sweeps with this same line (scripts/ramp_hot_120.py). The absolute
+* sweeps with this same line (scripts/ramp_hot_120.py). The cold ramps of
+* benches/ramp.sp go back to the configuration's 10 TOhm. The absolute
 * tolerance of 10 fA clears a timestep too small at a pin node as VDD_OK
 * switches at -40 C (ss_cold, 10 ns VDD-first ramp).
 .options rshunt=1e11 abstol=1e-14

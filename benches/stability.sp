@@ -33,6 +33,14 @@ CWRELB RELB VSS 10f
 .control
 set num_threads=1
 
+* start a hot die from the nodeset's hot state
+* At ff_hot the die is above every trip, and once the start-up's sense device became a
+* stack the operating point reached that state from the cold one only by the fallback.
+if $temp > 50
+  alterparam start_hot=1
+  reset
+end
+
 * voltage injection, then current injection
 op
 ac dec 10 0.1 100meg

@@ -1,8 +1,7 @@
 * start-up
 .subckt startup VDD VSS PBIAS CTAT KICK
 * weak pull-up, 20 series 0.15u/10u, about 30 nA at 27 C
-* Always on, so the dead state has no stable point. The CTAT sense device
-* out-sinks it once the core carries about a fifth of I0.
+* Always on, so the dead state has no stable point.
 XW1 SENSE VSS w1 VDD sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XW2 w1 VSS w2 VDD sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XW3 w2 VSS w3 VDD sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=0.98u pd=0.98u
@@ -24,10 +23,18 @@ XW18 w17 VSS w18 VDD sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=0.98u pd=0.
 XW19 w18 VSS w19 VDD sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XW20 w19 VSS VDD VDD sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 
-* CTAT sense device, on the mirrored core current's diode
-* At 1u/0.13u it sinks several times the pull-up at the lowest CTAT voltage
-* (ff, 125 C) and leaks far less than it with CTAT at 0 V.
-XS SENSE CTAT VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* CTAT sense device, five series fingers of the CTAT device's 10u/0.13u
+* It copies 6.4 times the CTAT branch's current and tracks that device over
+* corners. The pull-up grows with VDD and at cold, so size the stack for
+* the running state at ss, -40 C and 1.32 V, where it keeps about 40 mV of
+* gate margin, against the zero-current state at ff, 125 C and 1.08 V, where
+* it keeps about 50 mV. Each is near 20 times its offset sigma of about
+* 2 mV (runs/crossings/startup).
+XS1 SENSE CTAT s1 VSS sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XS2 s1 CTAT s2 VSS sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XS3 s2 CTAT s3 VSS sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XS4 s3 CTAT s4 VSS sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XS5 s4 CTAT VSS VSS sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * two inverters, SENSE to KICK
 XAP SENSEB SENSE VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ortherm was reviewed before any circuit was designed, and a second set of cases was raised later against the same plan. The first whole circuit was then reviewed in turn (RV-1 to RV-9). Each finding below was worked through by hand at review time. The table gives the failing case, its severity, what the design does about it and the bench, row or run that covers it. Where a first-cut simulation has since shown more, the fix column says so.
+The plan of ortherm was reviewed before any circuit was designed, and a second set of cases was raised later against the same plan. The first whole circuit was then reviewed in turn (RV-1 to RV-9), and the drawn core after it (RV-10). Each finding below was worked through by hand at review time. The table gives the failing case, its severity, what the design does about it and the bench, row or run that covers it. Where a first-cut simulation has since shown more, the fix column says so.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,8 @@ The plan of ortherm was reviewed before any circuit was designed, and a second s
      - minor
      - ``runs/tap_placement`` now exists; the ss CTAT shift reads +67 mV; DR-2 names the kick leak; the Rs comment gives 906 squares; the unmet and open items stand in ``signoff/pending``.
      - this table, ``doc/failures.rst``
+   * - RV-10
+     - At ss, 1.32 V and -40 C the sense device barely out-sank its pull-up, so every release fired KICK again.
+     - blocks ramp_valid
+     - Five series 10/0.13 um fingers: 40.9 mV running margin, 2.1 mV sigma.
+     - row ramp_valid_slow_top_supplies; ``runs/crossings/startup``

@@ -307,3 +307,16 @@ VDD dip tripped the monitor above its threshold
 -----------------------------------------------
 
 At ff_hot DISABLE asserted 0.49 us before VDD fell through the falling threshold of the slow ramps, on a fall of 10 us from 1.32 to 0.6 V, so the first bench refused its negative detection time. The model has one detection time for both supplies, and the bench now takes the longer of the two (the VDDIO dip's 2.16 us at ff_hot) and refuses only a result that is not positive.
+
+Start-up fired again on every release at ss, 1.32 V and -40 C
+-------------------------------------------------------------
+
+Supply ramps of the whole circuit at ss with slow passives, VDD 1.32 V, VDDIO 3.6 V and -40 C released DISABLE about 100 us after the supplies were up and asserted it again about 1 us later, every 104 us to the end of the run. On the 10 ns VDD-first ramp it was released at 124.9, 229.2 and 333.5 us and asserted again at 126.0, 230.3 and 334.6 us, so it was never valid. In the running state the sense device, one 1/0.13 um NMOS, barely out-sank the always-on pull-up, whose current grows with VDD and at cold. SENSE sat at 0.55 V inside the first inverter's transition, 2.05 mV of sense gate voltage from the point where KICK fires again, against a threshold sigma of about 10.8 mV for that device (``runs/crossings/startup``). The release filter's timeout coupled into PBIAS and lowered CTAT by about 1 mV, KICK fired, reset the filter and pulled the core off its operating point, and the core settled again over the next 100 us. The locked ramp rows missed it, because the slow corner runs at 1.08 V, where the margin was 14.3 mV. The ramp bench's 100 GOhm shunt on every node held SENSE 15 mV lower and hid it at this crossing as well.
+
+The sense device is now five series fingers of the CTAT device's 10/0.13 um. It copies 6.4 times the CTAT branch's current and tracks that device over corners, and its offset sigma is about 2 mV. Over 28 crossings the least running margin is 40.9 mV (ss, slow passives, 1.32 V, -40 C) and the least zero-current margin 48.8 mV (ff, 1.08 V, 125 C), and 30 mismatch samples at each of the two give a sigma of 2.1 mV at most. A sink of 1 to 4 um beside the single device, switched in by SENSEB, was swept first. It raised the running margin, but it is on at power-up as well, while SENSE starts low, and at ff, 125 C and 1.08 V a 2 um sink held a dead core with KICK low once its gate sat 30 mV above the dead CTAT voltage, and a 4 um sink held it with no offset at all.
+
+The cold ramps now run with the configuration's 10 TOhm shunt and a relative tolerance of 1e-4. With the ramps' tolerance of 1e-3, three of the four ramps at this crossing stopped with a timestep too small at a pin node as VDD_OK rose, and a shunt of 1 TOhm still left one of them stopped. The project's row ramp_valid_slow_top_supplies holds these ramps. On the previous start-up its four ramps gave valid times of 415.6 to 599.0 us, DISABLE not valid by the end of any run; on this one they give 98.8 to 134.5 us (``signoff sim signoff/ortherm.toml ramp --corner ss_cold --at vdd=1.32 --at vddio=3.6 --at temp=-40 --at ramp=1e-8,1e-4 --at order=0,1``).
+
+The new stack's nodes needed a new nodeset, and the second, plain pass of ``make nodeset`` then stopped at ss, 1.2 V with an end of the hot sweep that was not the hot state. The script looked for ngspice's transient fallback in the standard output, where ngspice does not write it, and its line ``optran 1 1 1 100n 0 0`` was refused, which left ngspice's default 10 us fallback on, so the plain pass had never refused a fallback. It now reads both streams, requires the cold operating points to converge without the fallback, and gives the hot sweep the 300 us fallback of the first pass, because only the fallback carries a sweep across the comparator's fold. The plain pass then solved all eighteen states.
+
+With the new netlist and nodeset two benches lost Newton's operating points that they had reached before by chance. The stability bench at ff_hot solves its operating point at 125 C, above every trip, and reached the hot state from the nodeset's cold state only through the transient fallback, which the bench refuses. It now starts a die above 50 C from the nodeset's hot state and converges at once (-9.62 dB). The model bench's core sweeps at ff_hot ran to 175 C and crossed a fold near 162 C, where leakage pulls down the VDD monitor's core-current flag. Three sweeps at code -8 fell back there; the same sweeps of the previous circuit crossed it by Newton, and so did one of them on this circuit with the previous nodeset. No ff crossing lies above 115 C, so the ff core sweeps now end at 155 C. A larger DC iteration limit (100 to 300) did not clear the fold.

@@ -37,7 +37,9 @@ BLOCKS = ("ptat_pair", "mirror_bank", "startup", "ctat_device", "tap_string", "c
 # drawn cells are simulated as extracted, as the benches do
 DRAWN = tuple(block for block in BLOCKS if os.path.exists(os.path.join(ROOT, "layout", f"{block}.py")))
 # The hot state is the end of a rising sweep at the 80 C setting: an
-# operating point cannot reach it from the cold nodeset.
+# operating point cannot reach it from the cold nodeset. Only the transient
+# fallback carries the sweep across the comparator's fold, as in the benches,
+# so the hot sweep keeps it in both passes.
 ANALYSES = {
     "cold": "option temp=-40\nop",
     "hot": "dc temp -40 125 1",
@@ -74,7 +76,7 @@ XDUT vdd vddio 0 p_trip1 p_trip0 p_trim3 p_trim2 p_trim1 p_trim0 disable ortherm
 .control
 set num_threads=1
 set filetype=ascii
-{"optran 1 1 1 100n 300u 0" if fallback else "optran 1 1 1 100n 0 0"}
+{"optran 1 1 1 100n 300u 0" if fallback or state == "hot" else ""}
 {ANALYSES[state]}
 write {raw} all
 .endc
@@ -159,7 +161,9 @@ def solve(folder, environment, corner, vdd, state, fallback):
     with open(path, "w") as handle:
         handle.write(deck(corner, vdd, state, raw, fallback))
     result = subprocess.run(["ngspice", "-b", path], cwd=folder, env=environment, capture_output=True, text=True)
-    if result.returncode != 0 or not os.path.exists(raw) or "Transient op" in result.stdout and not fallback:
+    # ngspice writes its notes, the transient fallback's among them, to stderr
+    fell_back = "Transient op" in result.stdout + result.stderr
+    if result.returncode != 0 or not os.path.exists(raw) or fell_back and not (fallback or state == "hot"):
         raise SystemExit(f"{name}: no plain {state} solution, see {path}")
     voltages = read_point(raw)
     vddio = CORNERS[corner][3]

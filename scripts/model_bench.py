@@ -21,6 +21,10 @@ NOMINAL_VDD = 1.2
 SUPPLY_STEPS = (1.08, 1.32)
 CODES = (-8, 0, 7)
 CORE_START_C, CORE_STOP_C, CORE_STEP_C = -40, 175, 5
+# At ff the VDD monitor's core-current flag falls to leakage near 162 C, a fold
+# that a DC sweep crosses only where Newton happens to converge. No ff crossing
+# lies above 115 C, so the ff sweeps end below the fold.
+CORE_STOP_FF_C = 155
 # The comparator's input sits this far below CTAT in every sweep but its own.
 # A sweep whose comparator switched on its way stopped Newton at the switching
 # point, and at -40 C the whole circuit's TAP lies about as far below CTAT, so
@@ -443,6 +447,11 @@ CORE_NODES = ["tap", "ctat", "t8", "tap120"]
 CURRENT_NODES = [f"i_{block}_{pin}" for block, pin in SUPPLY_PINS]
 
 
+def core_stop():
+    """Last temperature of the core sweeps at the corner that signoff runs."""
+    return CORE_STOP_FF_C if os.environ.get("SIGNOFF_PROCESS") == "ff" else CORE_STOP_C
+
+
 def core_analysis(cases, vectors="v(tap) v(ctat) v(xstr.t8) v(xstr.tap120)"):
     """One DC temperature sweep a case; each case is (name, vdd, code, setting, hot)."""
     lines = [f"save {vectors}"]
@@ -452,7 +461,7 @@ def core_analysis(cases, vectors="v(tap) v(ctat) v(xstr.t8) v(xstr.tap120)"):
         lines += [f"alterparam vdd={vdd}", f"alterparam trip1={trip1}", f"alterparam trip0={trip0}",
                   f"alterparam hot={hot}"]
         lines += [f"alterparam {pin}={bit}" for pin, bit in zip(("trim3", "trim2", "trim1", "trim0"), bits)]
-        lines += ["reset", f"dc temp {CORE_START_C} {CORE_STOP_C} {CORE_STEP_C}", f"wrdata {name}.dat {vectors}"]
+        lines += ["reset", f"dc temp {CORE_START_C} {core_stop()} {CORE_STEP_C}", f"wrdata {name}.dat {vectors}"]
     return "\n".join(lines)
 
 
@@ -577,7 +586,7 @@ def core_sweep(folder, vddio, case):
     run_deck(folder, name, block_deck(f"ortherm model bench, core sweep {name}", "{vdd}", "{vddio}",
                                       core_analysis([case]), vdd=NOMINAL_VDD, vddio=vddio, shifter=False))
     data = read_wrdata(os.path.join(folder, f"{name}.dat"), CORE_NODES)
-    check_sweep_end(data, CORE_STOP_C, name)
+    check_sweep_end(data, core_stop(), name)
     return data
 
 
@@ -588,7 +597,7 @@ def current_sweep(folder, vdd, vddio):
                                             core_analysis([("currents", vdd, 0, 100, 0)], vectors),
                                             vdd=vdd, vddio=vddio))
     data = read_wrdata(os.path.join(folder, "currents.dat"), CURRENT_NODES)
-    check_sweep_end(data, CORE_STOP_C, "currents")
+    check_sweep_end(data, core_stop(), "currents")
     return data
 
 

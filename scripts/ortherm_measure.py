@@ -128,12 +128,22 @@ def function_errors(up, down, vddio):
 
 # supply ramps
 
-def ramp_figures(trace, vdd_min, vddio_min, hot):
+# A release that the start-up undoes recurs about 100 us later, so a ramp run
+# must go on well past that after the supplies are up.
+RAMP_LEAST_RUN_S = 300e-6
+
+
+def ramp_figures(trace, vdd_min, vddio_min, hot, least_run=RAMP_LEAST_RUN_S):
     """False releases and the valid time of DISABLE during supply ramps.
 
     A false release is an interval with VDDIO above 1.0 V and DISABLE below
     VDDIO/2 while asserted is correct. On a hot die asserted is always correct;
-    on a cold one it is correct until both supplies reach their minimum.
+    on a cold one it is correct until both supplies reach their minimum. The
+    valid time runs from both supplies at their minimum to the start of the
+    correct state that lasts to the end of the run, so a release that is
+    followed by a new assertion does not count. A run that ends in the wrong
+    state is given its whole length after the supplies, as it is not valid
+    within that time. The run must last least_run after the supplies.
     """
     time, vdd, vddio, disable = trace["x"], trace["vdd"], trace["vddio"], trace["disable"]
     ready = None
@@ -143,6 +153,9 @@ def ramp_figures(trace, vdd_min, vddio_min, hot):
             break
     if ready is None:
         raise MeasureError("the supplies never reach their minimum")
+    if time[-1] - ready < least_run:
+        raise MeasureError(f"the run ends {(time[-1] - ready) * 1e6:g} us after both supplies reach their minimum, "
+                           f"under {least_run * 1e6:g} us")
     false_releases = 0
     releasing = False
     for index, now in enumerate(time):
@@ -151,18 +164,14 @@ def ramp_figures(trace, vdd_min, vddio_min, hot):
         if must_assert and low and not releasing:
             false_releases += 1
         releasing = must_assert and low
-    settled = None
+    settled = time[0]
     for index in range(len(time) - 1, -1, -1):
         asserted = disable[index] > 0.9 * vddio[index]
         released = disable[index] < 0.1 * vddio[index]
         right = asserted if hot else released
         if not right:
-            settled = time[index + 1] if index + 1 < len(time) else None
+            settled = time[index + 1] if index + 1 < len(time) else time[-1]
             break
-    else:
-        settled = time[0]
-    if settled is None:
-        raise MeasureError("DISABLE is not in its correct state at the end of the run")
     return false_releases, max(0.0, settled - ready) * 1e6
 
 

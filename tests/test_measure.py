@@ -171,9 +171,41 @@ def test_ramp_ignores_vddio_below_one_volt():
     assert false_releases == 0
 
 
-def test_ramp_cold_never_released_fails():
+def test_ramp_cold_never_released_is_never_valid():
     trace = ramp_trace(lambda now: 3.3)
-    with pytest.raises(measure.MeasureError, match="correct state"):
+    false_releases, valid = measure.ramp_figures(trace, 1.08, 3.0, hot=False)
+    assert false_releases == 0
+    # the whole run after the supplies, 600 - 21 us
+    assert valid == pytest.approx(579.0, abs=0.01)
+
+
+def test_ramp_cold_release_undone_counts_from_the_last_assertion():
+    # released at 101 us, asserted again from 102 to 203 us, released for good at 203 us
+    trace = ramp_trace(lambda now: 0.0 if 101e-6 <= now < 102e-6 or now >= 203e-6 else 3.3)
+    false_releases, valid = measure.ramp_figures(trace, 1.08, 3.0, hot=False)
+    assert false_releases == 0
+    assert valid == pytest.approx(182.0, abs=1.01)
+
+
+def test_ramp_cold_released_again_and_again_is_never_valid():
+    # a release of 1 us every 102 us, asserted again at the end of the run
+    trace = ramp_trace(lambda now: 0.0 if now > 100e-6 and (now - 100e-6) % 102e-6 < 1e-6 else 3.3,
+                       points=6001)
+    _, valid = measure.ramp_figures(trace, 1.08, 3.0, hot=False)
+    assert valid == pytest.approx(579.0, abs=0.01)
+
+
+def test_ramp_hot_released_at_the_end_is_never_valid():
+    trace = ramp_trace(lambda now: 0.0 if now >= 500e-6 else 3.3)
+    false_releases, valid = measure.ramp_figures(trace, 1.08, 3.0, hot=True)
+    assert false_releases == 1
+    assert valid == pytest.approx(579.0, abs=0.01)
+
+
+def test_ramp_short_run_fails():
+    # both supplies up at 21 us, run ends at 300 us: 279 us after them
+    trace = ramp_trace(lambda now: 3.3 if now < 101e-6 else 0.0, stop=300e-6, points=301)
+    with pytest.raises(measure.MeasureError, match="under 300 us"):
         measure.ramp_figures(trace, 1.08, 3.0, hot=False)
 
 

@@ -414,3 +414,12 @@ def test_core_fit_refuses_a_sweep_without_crossing():
     data["tap"] = [value - 1.0 for value in data["tap"]]
     with pytest.raises(MeasureError, match="never passes CTAT at the 80 C setting"):
         bench.fit_core(sweeps, 661.53)
+
+
+def test_core_sweeps_end_below_the_fast_monitor_fold(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+    assert bench.core_stop() == 155
+    assert "dc temp -40 155 5" in bench.core_analysis([("x", 1.2, 0, 100, 0)])
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    assert bench.core_stop() == 175
+    assert "dc temp -40 175 5" in bench.core_analysis([("x", 1.2, 0, 100, 0)])
