@@ -17,7 +17,7 @@ The trip error at each setting splits into the terms below, in C. Process, suppl
 | 100 C | 72.2 | -1.06 | 1.97 | 1.01 | +0.23 |
 | 120 C | 71.6 | -1.09 | 1.97 | 1.04 | -0.07 |
 
-The process term is the largest by far. Most of it is the threshold shift of the CTAT device, about +40 C at ss_cold and -32 C at ff_hot against tt, and the trim must take it up. The trim spans about 44 C (codes -8 to +7 at the 100 C setting: 76.4 to 121.1 C at tt, `runs/datasheet`), so it takes up a part at tt within -24 to +21 C of the untrimmed trip, and mismatch and comparator offset with it, because you trim each die at 100 C. What stays after trim is half a trim step (about 1.5 C with the nearer code), the supply term and the curvature term. On transistors at tt the trim bench found code 0 and errors of -0.375 to +0.375 C over the four settings from 1.08 to 1.32 V. At ss_cold and ff_hot the process term exceeds the trim, and the best codes leave +14.9 to +18.1 C and -13.4 to -10.6 C (see What is not met).
+The process term is the largest by far. Most of it is the threshold shift of the CTAT device, about +40 C at ss_cold and -32 C at ff_hot against tt, and the trim must take it up. The trim spans about 44 C (codes -8 to +7 at the 100 C setting: 76.4 to 121.1 C at tt, `runs/datasheet`), so it takes up a part at tt within -24 to +21 C of the untrimmed trip, and mismatch and comparator offset with it, because you trim each die at 100 C. What stays after trim is the code's quantization, half a trim step (about 1.5 C) with the nearer code and up to one step (about 3 C) with the code that the trim procedure can store, plus the supply term and the curvature term. On transistors at tt the trim bench found code 0 and errors of -0.375 to +0.375 C over the four settings from 1.08 to 1.32 V. At ss_cold and ff_hot the process term exceeds the trim, and the best codes leave +14.9 to +18.1 C and -13.4 to -10.6 C (see What is not met).
 
 ## Trim procedure
 
@@ -26,10 +26,10 @@ The trim shifts every trip point together, by about 3 C a code at the 100 C sett
 1. Hold VDD at 1.2 V and VDDIO at 3.3 V, and set TRIP1 TRIP0 to 10 (the 100 C setting).
 2. Soak the die at 100 C until a reference sensor on the die reads 100 C within 0.5 C.
 3. Apply code +7 and wait until DISABLE is released (at most 200 us after the supplies are up, and one release time after any code change). If DISABLE stays asserted, the die's trip at +7 lies below 100 C: keep +7 and note that the part is outside the trim range.
-4. Step the code down by one, waiting 10 us after each step, until DISABLE asserts. The code that asserts it, c, has its trip within one step below 100 C, and c + 1 has its trip above 100 C.
-5. To pick the nearer of the two, soak at 101.5 C and apply c + 1 from a released state (code +7 first): if DISABLE asserts, the trip of c + 1 lies within 1.5 C above 100 C, so store c + 1, otherwise store c. If DISABLE is still released at code -8 in step 4, every code's trip lies above 100 C: store -8 and note that the part is outside the trim range.
+4. Step the code down by one, waiting 10 us after each step, until DISABLE asserts, and call that code c.
+5. Soak at 101.5 C and apply c + 1 from a released state (code +7 first). If DISABLE asserts, store c + 1, otherwise store c. If DISABLE is still released at code -8 in step 4, every code's trip lies above 100 C: store -8 and note that the part is outside the trim range.
 
-Note that stepping from a high code downwards keeps the detector on its cold branch, so the hysteresis never enters the reading. With the nearer code the residual error at 100 C and 1.2 V is within half a step, about 1.5 C, plus the soak's own error. The other settings and supplies add the supply and curvature terms of the budget. At tt the trim bench picked code 0 and found errors of -0.375 to +0.375 C over all four settings from 1.08 to 1.32 V. At the slow and fast corners the untrimmed trip lies further from its setting than the trim reaches, so the procedure ends at code -8 or +7 (see What is not met).
+Note that a code step is a transient. While the tap settles after a step, DISABLE can assert before the code's static trip is reached, and the hysteresis then holds it, so steps 4 and 5 can store the code one step above the nearer one. The trim bench's trips are static, from DC sweeps, and do not show this. At tt code 0 trips at 100.1 C and code +1 at 103.1 C (`runs/datasheet`), so storing +1 costs 3 C there. The residual error at 100 C and 1.2 V is then up to about one step, 3 C, plus the soak's own error. The other settings and supplies add the supply and curvature terms of the budget. At tt the trim bench picked code 0 and found errors of -0.375 to +0.375 C over all four settings from 1.08 to 1.32 V. At the slow and fast corners the untrimmed trip lies further from its setting than the trim reaches, so the procedure ends at code -8 or +7 (see What is not met).
 
 ## Pins
 
@@ -113,6 +113,7 @@ DISABLE is released a release time after the comparator reads cold with both sup
 | Untrimmed trip within 15 C at every corner (stretch) | +40.6 C at ss_cold, -33.4 C at ff_hot | the same threshold shift |
 | Release time at the crossings | 17.7 us at 125 C, 1.08 V, fast passives; 102 us at ss, slow passives, 1.32 V, -40 C | the filter's current follows I0, outside the planned 20 to 85 us; no row of the specification is judged there (`runs/crossings/release_filter`) |
 | VGS of M1 at ff, slow passives, 125 C | 113 mV (3.3 phi_t) | under the planned 4 phi_t of subthreshold margin (`runs/tap_placement`) |
+| Trip change from 1.08 to 1.32 V at the trim code within the design review's 1 C | -1.09 C at ss_cold, -1.02 C at ff_hot (model records, `runs/model`) | no row of the specification judges it alone; the budget's supply term carries it |
 
 `signoff/pending` lists each of these with its run.
 
