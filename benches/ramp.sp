@@ -3,7 +3,6 @@ ortherm supply ramps
 * The cold die (-40 C) uses the 120 C setting, released once both supplies are up.
 .param trip1=0 trip0=0 trim3=0 trim2=0 trim1=0 trim0=0
 .include benches/ramp_supplies.inc
-.include benches/transient_options.inc
 
 .control
 set num_threads=1
@@ -13,14 +12,11 @@ save v(vdd) v(vddio) v(disable)
 * A cold die runs with the configuration's 10 TOhm shunt, not the 100 GOhm that
 * the hot edges need. The 100 GOhm on every gate moved the start-up's sense node
 * by 15 mV at ss, 1.32 V, -40 C and hid a kick that fired on every release.
-* Without it, the relative tolerance of 1e-4 carries the cold runs through
-* VDD_OK's slow rise there, where 1e-3 stopped with a timestep too small.
 if $temp < 50
   alterparam trip1=1
   alterparam trip0=1
   reset
   option rshunt=1e13
-  option reltol=1e-4
 end
 tran 10n 600u 0 0.5u
 wrdata ramp.dat v(vdd) v(vddio) v(disable)

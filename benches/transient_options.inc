@@ -1,6 +1,6 @@
-* transient tolerance of the ramp and start-up benches
+* transient tolerance of the start-up bench
 * The DC benches keep reltol=1e-4 from signoff/ortherm.toml, which the folds of their sweeps need.
-* A transient is run with ngspice's default of 1e-3: a 10 ns VDD dip to 0 V on a -40 C die at tt
-* asserted DISABLE after 2.0929 us against 2.0928 us with 1e-4, with 60 % of the time points. The
-* brown-out bench and the cold ramps stopped with it and use tolerances of their own.
+* The start-up bench runs with ngspice's default of 1e-3. The supply ramps keep 1e-4: with 1e-3 they
+* stopped with a timestep too small at a pin node as VDD_OK rose, at ss on a cold die at 1.32 V and on
+* a hot die at the 100 C setting. The brown-out bench uses a tolerance of its own.
 .options reltol=1e-3

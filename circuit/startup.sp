@@ -23,18 +23,21 @@ XW18 w17 VSS w18 VDD sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=0.98u pd=0.
 XW19 w18 VSS w19 VDD sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XW20 w19 VSS VDD VDD sg13_lv_pmos w=0.15u l=10u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 
-* CTAT sense device, five series fingers of the CTAT device's 10u/0.13u
-* It copies 6.4 times the CTAT branch's current and tracks that device over
-* corners. The pull-up grows with VDD and at cold, so size the stack for
-* the running state at ss, -40 C and 1.32 V, where it keeps about 40 mV of
-* gate margin, against the zero-current state at ff, 125 C and 1.08 V, where
-* it keeps about 50 mV. Each is near 20 times its offset sigma of about
-* 2 mV (runs/crossings/startup).
+* CTAT sense device, ten series fingers of the CTAT device's 10u/0.13u
+* It copies 3.2 times the CTAT branch's current, as the single 1u/0.13u device
+* before it did, so KICK still lets go at about a fifth of I0, but it tracks the
+* CTAT device over corners and its offset sigma is about 1.4 mV. Its least
+* running margin, at 1.32 V and -40 C, is about 19 mV (runs/crossings/startup).
 XS1 SENSE CTAT s1 VSS sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XS2 s1 CTAT s2 VSS sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XS3 s2 CTAT s3 VSS sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XS4 s3 CTAT s4 VSS sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XS5 s4 CTAT VSS VSS sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XS5 s4 CTAT s5 VSS sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XS6 s5 CTAT s6 VSS sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XS7 s6 CTAT s7 VSS sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XS8 s7 CTAT s8 VSS sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XS9 s8 CTAT s9 VSS sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XS10 s9 CTAT VSS VSS sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * two inverters, SENSE to KICK
 XAP SENSEB SENSE VDD VDD sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u

@@ -115,5 +115,5 @@ The plan of ortherm was reviewed before any circuit was designed, and a second s
    * - RV-10
      - At ss, 1.32 V and -40 C the sense device barely out-sank its pull-up, so every release fired KICK again.
      - blocks ramp_valid
-     - Five series 10/0.13 um fingers: 40.9 mV running margin, 2.1 mV sigma.
+     - Ten series 10/0.13 um fingers: 18.8 mV least running margin, 1.4 mV sigma.
      - row ramp_valid_slow_top_supplies; ``runs/crossings/startup``

@@ -313,10 +313,12 @@ Start-up fired again on every release at ss, 1.32 V and -40 C
 
 Supply ramps of the whole circuit at ss with slow passives, VDD 1.32 V, VDDIO 3.6 V and -40 C released DISABLE about 100 us after the supplies were up and asserted it again about 1 us later, every 104 us to the end of the run. On the 10 ns VDD-first ramp it was released at 124.9, 229.2 and 333.5 us and asserted again at 126.0, 230.3 and 334.6 us, so it was never valid. In the running state the sense device, one 1/0.13 um NMOS, barely out-sank the always-on pull-up, whose current grows with VDD and at cold. SENSE sat at 0.55 V inside the first inverter's transition, 2.05 mV of sense gate voltage from the point where KICK fires again, against a threshold sigma of about 10.8 mV for that device (``runs/crossings/startup``). The release filter's timeout coupled into PBIAS and lowered CTAT by about 1 mV, KICK fired, reset the filter and pulled the core off its operating point, and the core settled again over the next 100 us. The locked ramp rows missed it, because the slow corner runs at 1.08 V, where the margin was 14.3 mV. The ramp bench's 100 GOhm shunt on every node held SENSE 15 mV lower and hid it at this crossing as well.
 
-The sense device is now five series fingers of the CTAT device's 10/0.13 um. It copies 6.4 times the CTAT branch's current and tracks that device over corners, and its offset sigma is about 2 mV. Over 28 crossings the least running margin is 40.9 mV (ss, slow passives, 1.32 V, -40 C) and the least zero-current margin 48.8 mV (ff, 1.08 V, 125 C), and 30 mismatch samples at each of the two give a sigma of 2.1 mV at most. A sink of 1 to 4 um beside the single device, switched in by SENSEB, was swept first. It raised the running margin, but it is on at power-up as well, while SENSE starts low, and at ff, 125 C and 1.08 V a 2 um sink held a dead core with KICK low once its gate sat 30 mV above the dead CTAT voltage, and a 4 um sink held it with no offset at all.
+The sense device was first made five series fingers of the CTAT device's 10/0.13 um, which copy 6.4 times the CTAT branch's current. Over 28 crossings that left at least 40.9 mV of running margin and 48.8 mV in the zero-current state, with a sigma of 2.1 mV in 30 mismatch samples. The whole-circuit sign-off run then failed ramp_hot_120 at ss_cold. With twice the current the stack let KICK go at a smaller share of I0, so on a 100 us VDDIO-first ramp the core crawled up from a low current for about 70 us after VDD reached 1.08 V. The release filter timed out while the tap was still below the CTAT voltage, and DISABLE was released for 2 us on a 125 C die at the 100 C setting trimmed to 123.9 C. That CI run also took 3858 s against 1651 s before: the cold ramps ran at a tighter tolerance, and the DC sweeps needed more transient fallbacks (two mismatch samples at tt had 1 and 2 with the single device, 2 and 4 with the stack).
 
-The cold ramps now run with the configuration's 10 TOhm shunt and a relative tolerance of 1e-4. With the ramps' tolerance of 1e-3, three of the four ramps at this crossing stopped with a timestep too small at a pin node as VDD_OK rose, and a shunt of 1 TOhm still left one of them stopped. The project's row ramp_valid_slow_top_supplies holds these ramps. On the previous start-up its four ramps gave valid times of 415.6 to 599.0 us, DISABLE not valid by the end of any run; on this one they give 98.8 to 134.5 us (``signoff sim signoff/ortherm.toml ramp --corner ss_cold --at vdd=1.32 --at vddio=3.6 --at temp=-40 --at ramp=1e-8,1e-4 --at order=0,1``).
+The sense device is now ten series fingers of 10/0.13 um. They copy 3.2 times the CTAT branch's current, as the single device did, so KICK lets go at the same share of I0, and on the failing ramp the core was up by 180 us, as with the single device, and DISABLE stayed asserted. The stack's offset sigma is 1.26 to 1.41 mV in 30 mismatch samples, against about 10.8 mV for the single device. Over 28 crossings the least running margin is 18.8 mV (ff, slow passives, 1.32 V, -40 C; 22.0 mV at ss there) and the least zero-current margin 85.1 mV (ff, 1.08 V, 125 C). A sink of 1 to 4 um beside the single device, switched in by SENSEB, was swept before the stacks. It raised the running margin, but it is on at power-up as well, while SENSE starts low, and at ff, 125 C and 1.08 V a 2 um sink held a dead core with KICK low once its gate sat 30 mV above the dead CTAT voltage, and a 4 um sink held it with no offset at all.
 
-The new stack's nodes needed a new nodeset, and the second, plain pass of ``make nodeset`` then stopped at ss, 1.2 V with an end of the hot sweep that was not the hot state. The script looked for ngspice's transient fallback in the standard output, where ngspice does not write it, and its line ``optran 1 1 1 100n 0 0`` was refused, which left ngspice's default 10 us fallback on, so the plain pass had never refused a fallback. It now reads both streams, requires the cold operating points to converge without the fallback, and gives the hot sweep the 300 us fallback of the first pass, because only the fallback carries a sweep across the comparator's fold. The plain pass then solved all eighteen states.
+The cold ramps now run with the configuration's 10 TOhm shunt, and every supply ramp with the configuration's relative tolerance of 1e-4 in place of 1e-3. With 1e-3, three of the four ramps at this crossing stopped with a timestep too small at a pin node as VDD_OK rose, a shunt of 1 TOhm still left one of them stopped, and the hot ramp at ss_cold and the 100 C setting stopped the same way on the ten-finger stack. The project's row ramp_valid_slow_top_supplies holds the ramps at this crossing. On the previous start-up its four ramps gave valid times of 415.6 to 599.0 us, DISABLE not valid by the end of any run; on the ten-finger stack they give 98.9 to 133.7 us (``signoff sim signoff/ortherm.toml ramp --corner ss_cold --at vdd=1.32 --at vddio=3.6 --at temp=-40 --at ramp=1e-8,1e-4 --at order=0,1``).
 
-With the new netlist and nodeset two benches lost Newton's operating points that they had reached before by chance. The stability bench at ff_hot solves its operating point at 125 C, above every trip, and reached the hot state from the nodeset's cold state only through the transient fallback, which the bench refuses. It now starts a die above 50 C from the nodeset's hot state and converges at once (-9.62 dB). The model bench's core sweeps at ff_hot ran to 175 C and crossed a fold near 162 C, where leakage pulls down the VDD monitor's core-current flag. Three sweeps at code -8 fell back there; the same sweeps of the previous circuit crossed it by Newton, and so did one of them on this circuit with the previous nodeset. No ff crossing lies above 115 C, so the ff core sweeps now end at 155 C. A larger DC iteration limit (100 to 300) did not clear the fold.
+The first stack's nodes needed a new nodeset, and the second, plain pass of ``make nodeset`` then stopped at ss, 1.2 V with an end of the hot sweep that was not the hot state. The script looked for ngspice's transient fallback in the standard output, where ngspice does not write it, and its line ``optran 1 1 1 100n 0 0`` was refused, which left ngspice's default 10 us fallback on, so the plain pass had never refused a fallback. It now reads both streams, requires the cold operating points to converge without the fallback, and gives the hot sweep the 300 us fallback of the first pass, because only the fallback carries a sweep across the comparator's fold. The plain pass then solved all eighteen states.
+
+With the five-finger stack's netlist and nodeset two benches lost Newton's operating points that they had reached before by chance, and both changes stay with the ten-finger stack. The stability bench at ff_hot solves its operating point at 125 C, above every trip, and reached the hot state from the nodeset's cold state only through the transient fallback, which the bench refuses. It now starts a die above 50 C from the nodeset's hot state and converges at once (-9.62 dB). The model bench's core sweeps at ff_hot ran to 175 C and crossed a fold where leakage pulls down the VDD monitor's core-current flag, above 160 C at 1.2 V and above 140 C at 1.08 V. Three sweeps at code -8 fell back there; the same sweeps of the previous circuit crossed it by Newton, and so did one of them on this circuit with the previous nodeset. A larger DC iteration limit (100 to 300) did not clear the fold, and with an end at 155 C the ten-finger stack's sweep at 1.08 V still met it. No ff crossing lies above 115 C, so the ff core sweeps now end at 130 C.

@@ -21,10 +21,10 @@ NOMINAL_VDD = 1.2
 SUPPLY_STEPS = (1.08, 1.32)
 CODES = (-8, 0, 7)
 CORE_START_C, CORE_STOP_C, CORE_STEP_C = -40, 175, 5
-# At ff the VDD monitor's core-current flag falls to leakage near 162 C, a fold
-# that a DC sweep crosses only where Newton happens to converge. No ff crossing
-# lies above 115 C, so the ff sweeps end below the fold.
-CORE_STOP_FF_C = 155
+# At ff the VDD monitor's core-current flag falls to leakage above 140 C at 1.08 V
+# and 160 C at 1.2 V, a fold that a DC sweep crosses only where Newton happens to
+# converge. No ff crossing lies above 115 C, so the ff sweeps end below the fold.
+CORE_STOP_FF_C = 130
 # The comparator's input sits this far below CTAT in every sweep but its own.
 # A sweep whose comparator switched on its way stopped Newton at the switching
 # point, and at -40 C the whole circuit's TAP lies about as far below CTAT, so

@@ -59,7 +59,6 @@ def ramp_deck(vdd, vddio, setting, code, ramp, order, output):
 .param vdd={vdd} vddio={vddio} ramp={ramp} order={order}
 .param trip1={trip1} trip0={trip0} trim3={trim3} trim2={trim2} trim1={trim1} trim0={trim0}
 .include {ROOT}/benches/ramp_supplies.inc
-.include {ROOT}/benches/transient_options.inc
 .control
 set num_threads=1
 * the die, whatever the corner

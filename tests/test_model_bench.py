@@ -418,8 +418,8 @@ def test_core_fit_refuses_a_sweep_without_crossing():
 
 def test_core_sweeps_end_below_the_fast_monitor_fold(monkeypatch):
     monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
-    assert bench.core_stop() == 155
-    assert "dc temp -40 155 5" in bench.core_analysis([("x", 1.2, 0, 100, 0)])
+    assert bench.core_stop() == 130
+    assert "dc temp -40 130 5" in bench.core_analysis([("x", 1.2, 0, 100, 0)])
     monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
     assert bench.core_stop() == 175
     assert "dc temp -40 175 5" in bench.core_analysis([("x", 1.2, 0, 100, 0)])

@@ -20,12 +20,12 @@ CONDITIONS = [(mos, passives, vdd, temp)
                                                                  (1.08, 1.32), (-40, 125))
               if passives != "typ" or mos == "tt"]
 # the least running margin and the least zero-current margin of the crossings
-MISMATCH = (("ss", "wcs", 1.32, -40), ("ff", "wcs", 1.08, 125))
+MISMATCH = (("ff", "wcs", 1.32, -40), ("ff", "wcs", 1.08, 125))
 FIGURES = ("kick_on_ua", "kick_fall_us", "kick_high_after_v", "settle_us", "i0_na", "vs_mv",
            "kick_leak_na", "kick_leak_replica_na", "ctat_port_na", "leak_share_pct",
            "ctat_dead_mv", "ctat_run_mv", "release_mv", "lost_mv", "run_margin_mv", "dead_margin_mv")
-# Five times the largest sigma of the two margins in the mismatch runs
-# (results.txt), the plan's margin for the sense device.
+# Least margin either way, above five times the largest sigma of the two
+# margins in the mismatch runs (results.txt), the plan's margin for the sense device.
 MARGIN_MV = 11.0
 TROUBLE = re.compile(r"Transient op|[Tt]imestep too small|^\s*meas.*failed|^Error", re.M)
 

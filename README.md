@@ -31,7 +31,7 @@ Whole circuit with the three drawn cells extracted (capacitance only) and every 
 | hysteresis, every setting | 5 to 15 C | 8.5 to 10.5 C | 8.75 to 9.25 C | 8.25 to 10.5 C | trip |
 | trim error, four settings, 1.08 to 1.32 V | -4 to 4 C | -0.375 to +0.375 C at code 0 | +14.9 to +18.1 C at code -8 (missed) | -13.4 to -10.6 C at code +7 (missed) | trim |
 | trip change from 1.08 to 1.32 V at the trim code | 1 C (review) | -0.5 ± 0.5 C at every setting (each trip from sweeps in 0.25 C steps) | | | trim |
-| the same, model, worst over the four settings at the trim code | 1 C (review) | -0.57 C | -1.09 C | -1.02 C | model records (`runs/model`) |
+| the same, model, worst over the four settings at the trim code | 1 C (review) | -0.56 C | -1.10 C | -1.01 C | model records (`runs/model`) |
 | trim span from code -8 to +7 at the 100 C setting, mean step | 45 C, 3 C | 44.75 C, 2.98 C (0.25 C resolution) | 41.25 C, 2.75 C | 43.75 C, 2.92 C | trim |
 | mismatch sigma of the untrimmed 100 C trip | 3 C | 1.97 C (30 samples) | | | mismatch |
 | total power, 27 C | 1.5 uW | 0.565 uW (VDD 316 nA, VDDIO 56.0 nA) | | 1.22 uW at 125 C (stretch, 4 uW) | power |
@@ -47,7 +47,7 @@ Whole circuit with the three drawn cells extracted (capacitance only) and every 
 | model hysteresis, 100 C setting (the project's own row, tt) | 5 to 15 C | 9.64 C | 9.57 C | 9.47 C | model |
 | model testbench, tt parameters | every check | 62 of 62 | | | `make testbench` |
 
-The untrimmed trips move by about +40 C at ss_cold and -33 C at ff_hot, beyond the 45 C trim, so trimmed_trip stays open at both corners after three recorded attempts. The model's 120 C trip at ss_cold, 158 C, lies above the range its fit covers. The model puts the trip's change from 1.08 to 1.32 V at the trim code above the review's 1 C at ss_cold and ff_hot, and the datasheet's budget quotes its worst over every code and corner, -1.05 to -1.09 C. The open items are listed in `signoff/pending`; `doc/failures.rst` explains the design failures met so far and `doc/design_review.rst` the review findings. `make test` took 1651 s (27.5 minutes) on 8 cores in that run: 1465 s for the spec check of `signoff/ortherm.toml` and 145 s for its two faults. The next run, of be9f3a4 with the same benches, gave the same figures in 1917 s (32 minutes) on a machine that ran every bench 15 to 25 % slower (`runs/bench_times.txt`).
+The untrimmed trips move by about +40 C at ss_cold and -33 C at ff_hot, beyond the 45 C trim, so trimmed_trip stays open at both corners after three recorded attempts. The model's 120 C trip at ss_cold, 158 C, lies above the range its fit covers. The model puts the trip's change from 1.08 to 1.32 V at the trim code above the review's 1 C at ss_cold and ff_hot, and the datasheet's budget quotes its worst over every code and corner, -1.05 to -1.10 C. The open items are listed in `signoff/pending`; `doc/failures.rst` explains the design failures met so far and `doc/design_review.rst` the review findings. `make test` took 1651 s (27.5 minutes) on 8 cores in that run: 1465 s for the spec check of `signoff/ortherm.toml` and 145 s for its two faults. The next run, of be9f3a4 with the same benches, gave the same figures in 1917 s (32 minutes) on a machine that ran every bench 15 to 25 % slower (`runs/bench_times.txt`).
 
 ### Drawn core
 

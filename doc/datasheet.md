@@ -12,10 +12,10 @@ The trip error at each setting splits into the terms below, in C. Process, suppl
 
 | Setting | Process, spread of the untrimmed trips over tt, ss_cold and ff_hot | Supply, 1.08 to 1.32 V, worst over codes and corners | Mismatch, 1 sigma | Comparator offset, 3 sigma (3 x 0.52 mV) | Curvature, left at tt with the 100 C code |
 |---|---|---|---|---|---|
-| 60 C | 71.3 | -1.09 | 1.97 | 0.97 | +0.34 |
-| 80 C | 72.1 | -1.05 | 1.97 | 0.99 | +0.20 |
-| 100 C | 72.2 | -1.06 | 1.97 | 1.01 | +0.23 |
-| 120 C | 71.6 | -1.09 | 1.97 | 1.04 | -0.07 |
+| 60 C | 71.3 | -1.10 | 1.97 | 0.97 | +0.34 |
+| 80 C | 72.1 | -1.05 | 1.97 | 0.99 | +0.21 |
+| 100 C | 72.2 | -1.06 | 1.97 | 1.01 | +0.24 |
+| 120 C | 71.6 | -1.10 | 1.97 | 1.04 | -0.07 |
 
 The process term is the largest by far. Most of it is the threshold shift of the CTAT device, about +40 C at ss_cold and -32 C at ff_hot against tt, and the trim must take it up. The trim spans about 44 C (codes -8 to +7 at the 100 C setting: 76.4 to 121.1 C at tt, `runs/datasheet`), so it takes up a part at tt within -24 to +21 C of the untrimmed trip, and mismatch and comparator offset with it, because you trim each die at 100 C. What stays after trim is the code's quantization, half a trim step (about 1.5 C) with the nearer code and up to one step (about 3 C) with the code that the trim procedure can store, plus the supply term and the curvature term. On transistors at tt the trim bench found code 0 and errors of -0.375 to +0.375 C over the four settings from 1.08 to 1.32 V. At ss_cold and ff_hot the process term exceeds the trim, and the best codes leave +14.9 to +18.1 C and -13.4 to -10.6 C (see What is not met).
 
@@ -113,7 +113,7 @@ DISABLE is released a release time after the comparator reads cold with both sup
 | Untrimmed trip within 15 C at every corner (stretch) | +40.6 C at ss_cold, -33.4 C at ff_hot | the same threshold shift |
 | Release time at the crossings | 17.7 us at 125 C, 1.08 V, fast passives; 102 us at ss, slow passives, 1.32 V, -40 C | the filter's current follows I0, outside the planned 20 to 85 us; no row of the specification is judged there (`runs/crossings/release_filter`) |
 | VGS of M1 at ff, slow passives, 125 C | 113 mV (3.3 phi_t) | under the planned 4 phi_t of subthreshold margin (`runs/tap_placement`) |
-| Trip change from 1.08 to 1.32 V at the trim code within the design review's 1 C | -1.09 C at ss_cold, -1.02 C at ff_hot (model records, `runs/model`) | no row of the specification judges it alone; the budget's supply term carries it |
+| Trip change from 1.08 to 1.32 V at the trim code within the design review's 1 C | -1.10 C at ss_cold, -1.01 C at ff_hot (model records, `runs/model`) | no row of the specification judges it alone; the budget's supply term carries it |
 
 `signoff/pending` lists each of these with its run.
 
