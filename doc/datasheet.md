@@ -97,7 +97,7 @@ The brown-out behaviour is specified for dips of VDD to 0.75, 0.55, 0.35 and 0 V
 
 ## Power-up and release
 
-At power-up DISABLE is asserted as soon as VDDIO can drive it, in either supply order. The PTAT core leaves its zero-current state and settles within 2 % in 29.8 to 47.6 us (start-up bench, -40 and 125 C, every corner), and DISABLE is valid at most 119.2 us after both supplies have reached their minimum (ramp bench, 10 ns and 100 us ramps, either order, worst at ss_cold and -40 C). No ramp released DISABLE falsely.
+At power-up DISABLE is asserted as soon as VDDIO can drive it, in either supply order. The PTAT core leaves its zero-current state and settles within 2 % in 29.8 to 47.6 us (start-up bench, -40 and 125 C, every corner), and DISABLE is valid at most 133.7 us after both supplies have reached their minimum (ramp bench, 10 ns and 100 us ramps, either order, at the three corners and at ss with slow passives, VDD 1.32 V, VDDIO 3.6 V and -40 C, where the worst case lies; row ramp_valid_slow_top_supplies, from the `signoff sim` run that `doc/failures.rst` gives). No ramp released DISABLE falsely.
 
 DISABLE is released a release time after the comparator reads cold with both supplies good and the core started: 46.5 us at tt, 80.3 us at ss_cold and 23.4 us at ff_hot (model bench, block simulation of the release filter). Any new hot reading or supply fall during that time restarts it. The comparator switches 2.4 to 4.6 us after its input passes the switching point by 5 mV.
 
@@ -111,7 +111,7 @@ DISABLE is released a release time after the comparator reads cold with both sup
 |---|---|---|
 | Trimmed trip within 4 C at ss_cold and ff_hot | +14.9 to +18.1 C (code -8), -13.4 to -10.6 C (code +7) | the untrimmed trips move by about +40 and -32 C, beyond the trim's span of about 44 C; three recorded design attempts did not close it (`doc/failures.rst`) |
 | Untrimmed trip within 15 C at every corner (stretch) | +40.6 C at ss_cold, -33.4 C at ff_hot | the same threshold shift |
-| Release time at the crossings | 17.7 us at 125 C, 1.08 V, fast passives; 102 us at ss, slow passives, 1.32 V, -40 C | the filter's current follows I0, outside the planned 20 to 85 us; no row of the specification is judged there (`runs/crossings/release_filter`) |
+| Release time at the crossings | 17.7 us at 125 C, 1.08 V, fast passives; 102 us at ss, slow passives, 1.32 V, -40 C | the filter's current follows I0, outside the planned 20 to 85 us (`runs/crossings/release_filter`); at the slow crossing the row ramp_valid_slow_top_supplies judges the valid time of DISABLE against the specification's 200 us, and it holds |
 | VGS of M1 at ff, slow passives, 125 C | 113 mV (3.3 phi_t) | under the planned 4 phi_t of subthreshold margin (`runs/tap_placement`) |
 | Trip change from 1.08 to 1.32 V at the trim code within the design review's 1 C | -1.10 C at ss_cold, -1.01 C at ff_hot (model records, `runs/model`) | no row of the specification judges it alone; the budget's supply term carries it |
 
